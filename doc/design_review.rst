@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation, and a second
+set of cases was raised later against the same plan. Each finding below gives the failing case, its
+severity, what was changed and the test or run that now covers it. "Open" means the part that would
+cover it is not built yet, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - OA2's virtual ground at 0.37 V leaves its PMOS tail out of saturation at ss_cold and 1.08 V.
+     - serious
+     - An 8 uA NMOS sink on each side of the second integrator's virtual ground, mirrored from
+       IDAC, sets it to 0.30 V.
+     - ``int2_loop`` prints ``vg2_cm_v`` and ``tail_vds_margin_mv`` at every corner, and its phase
+       margin rows are judged at ss_cold.
+   * - R2
+     - With 150 mV steps the outer comparators need a 0.45 V differential, past the preamp's
+       linear range, and lose their gain at ss_cold.
+     - serious
+     - 100 mV quantizer step (VREFP 0.8 V, VREFN 0.4 V), every preamp pair at 0.6 V common mode,
+       degenerated NMOS pairs with resistor tails.
+     - ``comparator`` bench: delay of all seven comparators at their own thresholds, worst printed.
+   * - R3
+     - A pointer registered on the falling edge races the retimer, so the wrong cells are driven
+       while the count stays right.
+     - serious
+     - Pointer and DOUT register on the rising edge. The comparators' SR latches hold THERM across
+       that edge. Every bridge delay is set in the deck.
+     - ``modulator`` compares the retimed selection with a reference DWA every cycle from the end
+       of reset and exits with an error, giving no figure, unless ``dwa_errors`` is 0.
+   * - R4
+     - The loop-gain crossover is beta times the op-amp's own UGB, so it reads 185 to 198 MHz for a
+       220 MHz op-amp.
+     - serious
+     - ``ugb_mhz`` is the crossover of the op-amp's own differential gain in its integrator load.
+       The op-amp budget rises to 370 MHz at tt and 270 MHz at ss.
+     - ``int1_loop`` prints ``ugb_mhz`` and ``beta``.
+   * - R5
+     - The noise budget left out the DAC cells and the lift, which give 65 to 76 uVrms before the
+       op-amp.
+     - serious
+     - Rin of 8 kohm, rppd lift of 72 kohm, DAC1 sources at Vov of 0.2 V or more.
+     - ``noise`` prints each contributor next to ``vn_uvrms``.
+   * - R6
+     - The second integrator swings to 0.89 V differential between samples.
+     - serious
+     - Second integrator scaled by 2/3 (R2 8.3 kohm, Rz 5.5 kohm, C2 1.5 pF, 8 uA cells).
+     - ``modulator`` prints ``int1_swing_v`` and ``int2_swing_v`` at every corner.
+   * - R7
+     - With seven cells a fixed DAC code leaves a net current, so the noise and loop benches have
+       no operating point.
+     - serious
+     - Three cells each way, both switches of the seventh on, and a differential DC servo below
+       100 Hz in the bench.
+     - ``noise``, ``int1_loop``, ``int2_loop`` and ``rc_trim`` print no row figure unless both
+       outputs sit within VCM +/- 20 mV.
+   * - R8
+     - The clock's duty error eats 0.25 ns of the half-period logic window.
+     - minor
+     - The logic is designed for 3.2 ns at the slow corner with a 5 % derate.
+     - Open: the OpenROAD flow of the DWA logic is not built yet. The co-simulation gives the
+       logic a 3.2 ns output delay.
+   * - R9
+     - A third of the 2/s term comes through Rz, and DAC2 must be wired against DAC1.
+     - minor
+     - Integrator2 steers DAC2 into the opposite virtual ground.
+     - ``modulator`` ``function`` rows. The model's agreement row is open until the model exists.

@@ -1,0 +1,23 @@
+.subckt bias IBIAS IDAC VBD IB1 IB2 AVDD AVSS
+
+* DAC REFERENCE
+* Slightly narrower than a DAC1 source: the cells sit at Vds near 0.28 V, the diode at its Vgs,
+* and the 5 % lower width gives 14.3 uA in the cells
+XMdref IDAC IDAC AVSS AVSS sg13_lv_nmos w=7.6u l=8u ad=2.2p as=2.2p pd=15.8u ps=15.8u
+
+* VBD FILTER
+* Pole near 500 kHz keeps the diode's noise off the cell gates above the band edge
+XRvbd IDAC VBD AVSS rppd w=0.5u l=196u b=0
+XCvbd VBD AVSS cap_cmim w=36u l=36u
+
+* OP-AMP REFERENCES
+* 20 uA in, 10 uA sunk from each op-amp's IB pin
+XMbref0 IBIAS IBIAS AVSS AVSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMbref1 IBIAS IBIAS AVSS AVSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMbout1 IB1 IBIAS AVSS AVSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMbout2 IB2 IBIAS AVSS AVSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+Cwire_vbd VBD AVSS 60f
+Cwire_ib1 IB1 AVSS 40f
+Cwire_ib2 IB2 AVSS 40f
+.ends bias

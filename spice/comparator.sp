@@ -1,0 +1,86 @@
+.subckt comparator INP INN REFP REFN CLK OUT AVDD AVSS DVDD DVSS
+
+* FIRST STAGE
+* Each input device has its own rppd source resistor rather than a shared tail,
+* so no pair can steer off and each keeps its gm at +/-0.35 V differential.
+* The signal pair and the reference pair pull on opposite outputs.
+* L=1u for a low Vt at 0.6 V common mode, W=4u to keep the quantizer input near 150 fF
+Xsig_p first_minus INP src_sig_p AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xsig_n first_plus INN src_sig_n AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xref_p first_plus REFP src_ref_p AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xref_n first_minus REFN src_ref_n AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* source resistors, 6 kohm, about 30 uA each
+Xdeg_sig_p src_sig_p AVSS AVSS rppd w=1u l=22.6u b=0
+Xdeg_sig_n src_sig_n AVSS AVSS rppd w=1u l=22.6u b=0
+Xdeg_ref_p src_ref_p AVSS AVSS rppd w=1u l=22.6u b=0
+Xdeg_ref_n src_ref_n AVSS AVSS rppd w=1u l=22.6u b=0
+
+* Resistor loads keep this stage near unity gain, but their mismatch reaches the
+* input at only I/gm. A PMOS load would add its own Vt mismatch several times over.
+* 8.4 kohm for a 0.65 V to 0.8 V common mode, wide for matching
+Xload_minus AVDD first_minus AVSS rppd w=2u l=63.6u b=0
+Xload_plus AVDD first_plus AVSS rppd w=2u l=63.6u b=0
+
+* SECOND STAGE
+* Gain of about three ahead of the latch. It divides the latch offset and keeps
+* the kickback off the first stage. The tail current follows the first-stage
+* common mode, which holds the latch input near 0.7 V at every corner.
+Xpair_plus second_minus first_plus tail_second AVSS sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u   ; area for offset
+Xpair_minus second_plus first_minus tail_second AVSS sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+Xtail_second tail_second AVSS AVSS rppd w=1u l=19.8u b=0   ; 5.2 kohm
+Xload_second_minus AVDD second_minus AVSS rppd w=1u l=61u b=0   ; 16 kohm
+Xload_second_plus AVDD second_plus AVSS rppd w=1u l=61u b=0
+
+* LATCH
+* Reset high while CLK is low, regenerates on the rising edge.
+Xtail latch_tail CLK DVSS DVSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xin_plus drain_set second_plus latch_tail DVSS sg13_lv_nmos w=6u l=0.2u ad=1.74p as=1.74p pd=12.58u ps=12.58u   ; L=0.2u for Vt, larger loads the second stage
+Xin_minus drain_reset second_minus latch_tail DVSS sg13_lv_nmos w=6u l=0.2u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+
+* regeneration
+Xcross_n_set set_b reset_b drain_set DVSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+Xcross_n_reset reset_b set_b drain_reset DVSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+Xcross_p_set set_b reset_b DVDD DVDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+Xcross_p_reset reset_b set_b DVDD DVDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* reset switches
+Xpre_set set_b CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xpre_reset reset_b CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xpre_drain_set drain_set CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xpre_drain_reset drain_reset CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* SR LATCH
+* Both inputs sit high during reset, so OUT keeps the last decision across the
+* rising edge until the new one arrives. Minimum size keeps the latch nodes light.
+Xq_p1 q set_b DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xq_p2 q q_b DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xq_n1 q set_b q_mid DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xq_n2 q_mid q_b DVSS DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xqb_p1 q_b reset_b DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xqb_p2 q_b q DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xqb_n1 q_b reset_b qb_mid DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xqb_n2 qb_mid q DVSS DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* load balance
+* The gate load of a NAND input depends on the state that the SR latch holds,
+* which made the latch favour the previous decision at 5 mV overdrive. Each latch
+* node therefore also drives a copy of the opposite NAND, whose output is unused.
+Xset_dummy_p1 set_dummy set_b DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xset_dummy_p2 set_dummy q DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xset_dummy_n1 set_dummy set_b set_dummy_mid DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xset_dummy_n2 set_dummy_mid q DVSS DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xreset_dummy_p1 reset_dummy reset_b DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xreset_dummy_p2 reset_dummy q_b DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xreset_dummy_n1 reset_dummy reset_b reset_dummy_mid DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xreset_dummy_n2 reset_dummy_mid q_b DVSS DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* OUTPUT
+* Drives 30 fF (logic input and wire). The unused copy on q balances the SR latch.
+Xout_p OUT q_b DVDD DVDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+Xout_n OUT q_b DVSS DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xbalance_p q_balance q DVDD DVDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+Xbalance_n q_balance q DVSS DVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Cwire_out OUT DVSS 20f   ; wire estimate to the logic
+
+.ends

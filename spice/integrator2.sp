@@ -1,0 +1,40 @@
+.subckt integrator2 INP INN OUTP OUTN SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 TRIM0 TRIM1 TRIM2 VCM VBD IB AVDD AVSS
+
+* INPUT RESISTORS
+XR2p INP vgp AVSS rppd w=1u l=32.03u b=0
+XR2n INN vgn AVSS rppd w=1u l=32.03u b=0
+
+* DELAY-COMPENSATION ZERO
+* Rz of 5.5 kohm in series with C2 gives the direct DAC2 term of 0.875 half-steps
+XRzp OUTP zp AVSS rppd w=1u l=21.14u b=0
+XRzn OUTN zn AVSS rppd w=1u l=21.14u b=0
+
+* Rz BYPASS
+* 0.2 pF across Rz cancels the pole that Rz makes with the virtual-ground capacitance,
+* which alone left OA2 near 30 degrees of margin. It smooths the direct DAC2 term over 1.1 ns.
+XCzp OUTP zp cap_cmim w=11.49u l=11.49u
+XCzn OUTN zn cap_cmim w=11.49u l=11.49u
+
+* INTEGRATING CAPACITORS
+* C2 of 1.5 pF at code 3
+XC2p zp vgp TRIM0 TRIM1 TRIM2 AVSS cap_array wf=14.35u wu=7.563u
+XC2n zn vgn TRIM0 TRIM1 TRIM2 AVSS cap_array wf=14.35u wu=7.563u
+
+* DAC2
+* Wired in the opposite sense to DAC1: SELQk high sinks cell k from vgn
+Xdac2 vgn vgp SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 VBD AVSS dac_array w=4.48u
+
+* COMMON-MODE SINK
+* 8 uA a side moves the virtual grounds from 0.37 V down to 0.3 V, where OA2's tail keeps its margin
+XMsinkp vgp VBD AVSS AVSS sg13_lv_nmos w=4.48u l=8u ad=1.3p as=1.3p pd=9.54u ps=9.54u
+XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=4.48u l=8u ad=1.3p as=1.3p pd=9.54u ps=9.54u
+
+* OP-AMP
+xoa vgn vgp OUTP OUTN VCM IB AVDD AVSS opamp
+
+* WIRE ESTIMATES
+Cwire_vgp vgp AVSS 40f
+Cwire_vgn vgn AVSS 40f
+Cwire_outp OUTP AVSS 40f
+Cwire_outn OUTN AVSS 40f
+.ends integrator2
