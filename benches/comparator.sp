@@ -6,9 +6,9 @@ Vdvdd dvdd 0 {dvdd}
 Vdvdd_clock dvdd_clock 0 {dvdd}
 
 * REFERENCES
-Vrefp refp_source 0 0.8
+Vrefp refp_source 0 0.74
 Rrefp refp_source vrefp 50
-Vrefn refn_source 0 0.4
+Vrefn refn_source 0 0.46
 Rrefn refn_source vrefn 50
 
 * CLOCK
@@ -50,6 +50,10 @@ Rinp inp_source inp 200
 Rinn inn_source inn 200
 
 * DEVICE UNDER TEST
+* Both blocks come from the project tree, and signoff drops the copy of any
+* block that is a listed cell.
+.include $ROOT/spice/quantizer.sp
+.include $ROOT/spice/clock_buffer.sp
 Xclock clk clkc clkr dvdd_clock 0 clock_buffer
 Xquantizer inp inn vrefp vrefn clkc therm0 therm1 therm2 therm3 therm4 therm5 therm6 avdd 0 dvdd 0 quantizer
 
@@ -123,7 +127,7 @@ print decision_errors ladder_span
 
 * HOLD
 * Where a decision repeats, the output must not cross mid-supply from 0.5 ns
-* before the edge to 3 ns after it: the DWA pointer registers on this edge.
+* before the edge to 3 ns after it, because the DWA pointer registers on this edge.
 let hold_glitches = 0
 let n = 1
 while n < 29

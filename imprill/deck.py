@@ -9,8 +9,8 @@ SPICE = ROOT / "spice"
 
 PERIOD = 12.5e-9          # 80 MHz
 VCM = 0.6
-VREFP = 0.8
-VREFN = 0.4
+VREFP = 0.74             # 70 mV quantizer step
+VREFN = 0.46
 FULL_SCALE_V = 0.8        # peak differential
 IBIAS = 20e-6
 IDAC = 14.3e-6

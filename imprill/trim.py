@@ -7,7 +7,7 @@ import numpy as np
 
 from imprill import deck
 
-NOMINAL_RC = {"integrator1": 8e3 * 3.6e-12, "integrator2": 8.3e3 * 1.5e-12}
+NOMINAL_RC = {"integrator1": 8e3 * 3.6e-12, "integrator2": 11.86e3 * 1.5e-12}
 OP_AMP_BIAS_PIN = {"integrator1": "ib1", "integrator2": "ib2"}
 FREQUENCY = 1e6
 CODES = range(8)

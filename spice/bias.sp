@@ -5,10 +5,10 @@
 * and the 5 % lower width gives 14.3 uA in the cells
 XMdref IDAC IDAC AVSS AVSS sg13_lv_nmos w=7.6u l=8u ad=2.2p as=2.2p pd=15.8u ps=15.8u
 
-* VBD FILTER
-* Pole near 500 kHz keeps the diode's noise off the cell gates above the band edge
-XRvbd IDAC VBD AVSS rppd w=0.5u l=196u b=0
-XCvbd VBD AVSS cap_cmim w=36u l=36u
+* VBD FEED
+* No RC filter here: the cell gates add about 7 pF, and a 100 kohm filter held VBD 50 mV high
+* for over a microsecond after the supply ramp. 2 kohm keeps the settling near 60 ns.
+XRvbd IDAC VBD AVSS rppd w=1u l=7.62u b=0
 
 * OP-AMP REFERENCES
 * 20 uA in, 10 uA sunk from each op-amp's IB pin

@@ -10,7 +10,7 @@ Xsig_n first_plus INN src_sig_n AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd
 Xref_p first_plus REFP src_ref_p AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 Xref_n first_minus REFN src_ref_n AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
-* source resistors, 6 kohm, about 30 uA each
+* source resistors, 6 kohm, about 25 uA each
 Xdeg_sig_p src_sig_p AVSS AVSS rppd w=1u l=22.6u b=0
 Xdeg_sig_n src_sig_n AVSS AVSS rppd w=1u l=22.6u b=0
 Xdeg_ref_p src_ref_p AVSS AVSS rppd w=1u l=22.6u b=0
@@ -18,14 +18,14 @@ Xdeg_ref_n src_ref_n AVSS AVSS rppd w=1u l=22.6u b=0
 
 * Resistor loads keep this stage near unity gain, but their mismatch reaches the
 * input at only I/gm. A PMOS load would add its own Vt mismatch several times over.
-* 8.4 kohm for a 0.65 V to 0.8 V common mode, wide for matching
-Xload_minus AVDD first_minus AVSS rppd w=2u l=63.6u b=0
-Xload_plus AVDD first_plus AVSS rppd w=2u l=63.6u b=0
+* 9.9 kohm for a 0.6 V to 0.75 V common mode, wide for matching
+Xload_minus AVDD first_minus AVSS rppd w=2u l=75.8u b=0
+Xload_plus AVDD first_plus AVSS rppd w=2u l=75.8u b=0
 
 * SECOND STAGE
 * Gain of about three ahead of the latch. It divides the latch offset and keeps
 * the kickback off the first stage. The tail current follows the first-stage
-* common mode, which holds the latch input near 0.7 V at every corner.
+* common mode, which holds the latch input between 0.75 V and 0.8 V at every corner.
 Xpair_plus second_minus first_plus tail_second AVSS sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u   ; area for offset
 Xpair_minus second_plus first_minus tail_second AVSS sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 Xtail_second tail_second AVSS AVSS rppd w=1u l=19.8u b=0   ; 5.2 kohm
@@ -34,17 +34,17 @@ Xload_second_plus AVDD second_plus AVSS rppd w=1u l=61u b=0
 
 * LATCH
 * Reset high while CLK is low, regenerates on the rising edge.
-Xtail latch_tail CLK DVSS DVSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xtail latch_tail CLK DVSS DVSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   ; kept small, it loads CLKC
 Xin_plus drain_set second_plus latch_tail DVSS sg13_lv_nmos w=6u l=0.2u ad=1.74p as=1.74p pd=12.58u ps=12.58u   ; L=0.2u for Vt, larger loads the second stage
 Xin_minus drain_reset second_minus latch_tail DVSS sg13_lv_nmos w=6u l=0.2u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
-* regeneration
+* regeneration, minimum length for speed
 Xcross_n_set set_b reset_b drain_set DVSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 Xcross_n_reset reset_b set_b drain_reset DVSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 Xcross_p_set set_b reset_b DVDD DVDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 Xcross_p_reset reset_b set_b DVDD DVDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-* reset switches
+* reset switches, small because reset has half a period
 Xpre_set set_b CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 Xpre_reset reset_b CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 Xpre_drain_set drain_set CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u

@@ -1,8 +1,9 @@
 .subckt integrator2 INP INN OUTP OUTN SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 TRIM0 TRIM1 TRIM2 VCM VBD IB AVDD AVSS
 
 * INPUT RESISTORS
-XR2p INP vgp AVSS rppd w=1u l=32.03u b=0
-XR2n INN vgn AVSS rppd w=1u l=32.03u b=0
+* 11.86 kohm: the second integrator is scaled to the 70 mV quantizer step
+XR2p INP vgp AVSS rppd w=1u l=45.77u b=0
+XR2n INN vgn AVSS rppd w=1u l=45.77u b=0
 
 * DELAY-COMPENSATION ZERO
 * Rz of 5.5 kohm in series with C2 gives the direct DAC2 term of 0.875 half-steps
@@ -21,11 +22,11 @@ XC2p zp vgp TRIM0 TRIM1 TRIM2 AVSS cap_array wf=14.35u wu=7.563u
 XC2n zn vgn TRIM0 TRIM1 TRIM2 AVSS cap_array wf=14.35u wu=7.563u
 
 * DAC2
-* Wired in the opposite sense to DAC1: SELQk high sinks cell k from vgn
-Xdac2 vgn vgp SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 VBD AVSS dac_array w=4.48u
+* Wired in the opposite sense to DAC1: SELQk high sinks cell k from vgn. 5.6 uA units
+Xdac2 vgn vgp SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 VBD AVSS dac_array w=3.13u
 
 * COMMON-MODE SINK
-* 8 uA a side moves the virtual grounds from 0.37 V down to 0.3 V, where OA2's tail keeps its margin
+* 8 uA a side moves the virtual grounds from 0.36 V down to 0.3 V, where OA2's tail keeps its margin
 XMsinkp vgp VBD AVSS AVSS sg13_lv_nmos w=4.48u l=8u ad=1.3p as=1.3p pd=9.54u ps=9.54u
 XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=4.48u l=8u ad=1.3p as=1.3p pd=9.54u ps=9.54u
 

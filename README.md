@@ -1,0 +1,97 @@
+# imprill
+
+imprill is a continuous-time second-order sigma-delta modulator for one I/Q channel of a
+narrowband receiver, on IHP SG13G2 at 1.2 V. It samples at 80 MHz and converts a 2.5 MHz band
+(OSR 16) into a 3-bit code, with a full scale of 0.8 V peak differential. The loop filter is two
+active-RC integrators with trimmable cap_cmim arrays, the quantizer is a flash of seven
+comparators, and the feedback DACs are NRZ current-steering cells rotated by data-weighted
+averaging (DWA). The DAC pulse starts half a period after the sampling edge, and a direct DAC path
+into the second integrator compensates that delay.
+
+```
+ INP/INN ─Rin─┬─[ OA1, C1 array ]──R2──┬─[ OA2, Rz ∥ Cz + C2 array ]──┬─► 7 comparators ─► THERM[6:0]
+              │                        │                              │   (rppd ladder,         │
+            DAC1 (7 cells)          DAC2 (7 cells)                    │    rising edge)         ▼
+              ▲                        ▲                                                 DWA logic
+              └──────── SELQ[6:0] ◄── retimer (7 flip-flops, falling edge) ◄── SEL[6:0]   DOUT[2:0] ─►
+```
+
+The circuits are hand-written SPICE on sg13_lv MOS, rppd and cap_cmim, one block a file in
+`spice/`. The DWA logic is SystemVerilog in `rtl/dwa.sv`; in the transistor run it is
+co-simulated through ngspice's d_cosim and a Verilator build of the RTL. Measurements and the
+command testbenches are Python (`imprill/`, `benches/`).
+
+## Sign-off
+
+The project is judged by `signoff`, a sign-off command installed on the build machine, which this
+project needs but does not contain. `signoff run signoff/imprill.toml` simulates every bench at the
+corners that the locked limits name and holds each figure to the specification. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. While parts of the specification are still
+missing, the verdict is SIGNOFF OPEN, and `signoff/pending` lists every row, cell and fault that
+is not met or not built yet, each with its reason.
+
+| Corner | Process | Supply | Temperature | rppd, cap_cmim |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_hot | ss | 1.08 V | 85 C | worst case |
+| ss_cold | ss | 1.08 V | -40 C | worst case |
+| ff_cold | ff | 1.32 V | -40 C | best case |
+
+## Results
+
+All figures below are from the schematic (first-cut transistors, with junction areas and
+estimated wire loads). No block is drawn yet, so nothing here is extracted, and no figure comes
+from a model. Each row names the `signoff sim` run that produced it.
+
+RESULTS_TABLE
+
+The CPU time of the 160-cycle transistor run (`transient_cpu_s`, one ngspice process on one
+core, the trim search not included) is recorded as a benchmark, not as a test. The plan's budget
+is 10 minutes.
+
+CPU_TABLE
+
+## Use
+
+Two commands do the set-up on a fresh machine, from the project's root:
+
+- `make sim` builds the co-simulation library and runs the modulator at typical, printing its
+  figures.
+- `make test` runs every pytest case and then `signoff run` on each configuration in `signoff/`.
+
+`.ci/run` installs what these need (Debian's make and g++, numpy and pytest from PyPI), runs
+`make test` and prints `signoff/pending`. ngspice 45, Verilator, Yosys and the IHP SG13G2 kit come
+with the machine.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD, AVSS | supply | analog supply, 1.08 to 1.32 V |
+| DVDD, DVSS | supply | retimer, clock buffer, comparator latches and trim levels |
+| INP, INN | in | differential input, 0.6 V common mode, 0.8 V peak differential full scale |
+| VCM | in | 0.6 V, output common mode of both integrators |
+| VREFP, VREFN | in | 0.74 V and 0.46 V, quantizer ladder (70 mV step, 35 uA) |
+| IBIAS | in | 20 uA into the pin, follows 1/R of an rppd resistor |
+| IDAC | in | 14.3 uA into the pin, follows 1/R of an rppd resistor |
+| CLK | in | 80 MHz; comparators decide on the rising edge, the retimer samples on the falling edge |
+| TRIM1[2:0], TRIM2[2:0] | in | static CMOS trim codes of the two capacitor arrays, code 3 nominal |
+| SEL[6:0] | in | cell selection from the DWA logic |
+| THERM[6:0] | out | thermometer code, held by SR latches for a whole period |
+
+The DWA logic (`rtl/dwa.sv`) takes `clk rst_n dwa_en therm[6:0]` and gives `sel[6:0] dout[2:0]`.
+Its pointer and DOUT register on the rising edge, and reset is released through a two-stage
+synchroniser.
+
+## Trim
+
+Each integrator's capacitor array is 0.83 C fixed plus 1, 2 and 4 units of 0.058 C, so one code
+step moves RC by 5.8 % of nominal and the range covers the kit's RC spread. At 27 C the code whose
+RC lies nearest nominal is chosen (Rin C1 = 28.8 ns, R2 C2 = 17.8 ns). The benches find RC from the
+integrator's AC response at 1 MHz. A user cannot yet measure RC through the IP's pins, and
+`signoff/pending` lists that.
+
+## Documents
+
+- `doc/design_review.rst`: the review table of the plan, with the run that covers each finding.
+- `doc/failures.md`: each design failure met, with its cause and fix.
