@@ -89,8 +89,8 @@ let op_ok = worst_mv le 20
 set opok = $&op_ok
 
 * NOISE
-* Contributor groups are summed from the per-device integrals by a Python script, passed
-* base64-encoded because ngspice mangles quotes and $ signs on a shell line.
+* The integrated plot is written out for the bench's post script, which sums the devices
+* into contributor groups.
 noise v(o2p,o2n) VIND dec 20 1k 2.5meg 1
 setplot noise2
 if $opok eq 1
@@ -98,7 +98,6 @@ if $opok eq 1
   print vn_uvrms
   set filetype=ascii
   write noise_totals.raw all
-  shell echo aW1wb3J0IHN5cywgbWF0aApsaW5lcyA9IG9wZW4oc3lzLmFyZ3ZbMV0pLnJlYWQoKS5zcGxpdGxpbmVzKCkKbmFtZXMgPSBbXTsgdmFscyA9IFtdOyBtb2RlID0gMApmb3IgbCBpbiBsaW5lczoKICAgIGlmIGwuc3RhcnRzd2l0aCgnVmFyaWFibGVzOicpOgogICAgICAgIG1vZGUgPSAxOyBjb250aW51ZQogICAgaWYgbC5zdGFydHN3aXRoKCdWYWx1ZXM6Jyk6CiAgICAgICAgbW9kZSA9IDI7IGNvbnRpbnVlCiAgICBpZiBtb2RlID09IDE6CiAgICAgICAgcCA9IGwuc3BsaXQoJ1x0JykKICAgICAgICBuYW1lcy5hcHBlbmQocFsyXSBpZiBsZW4ocCkgPiAyIGVsc2UgbC5zdHJpcCgpKQogICAgZWxpZiBtb2RlID09IDIgYW5kIGwuc3RyaXAoKToKICAgICAgICB2YWxzLmFwcGVuZChmbG9hdChsLnNwbGl0KClbLTFdKSkKdG90ID0gTm9uZTsgZGV2ID0ge30Kc3ViID0gKCdfZmxpY2tlcicsICdfaWJkJywgJ19pYnMnLCAnX2lkaWQnLCAnX2lkaWRlZGdlJywgJ19pZ2QnLCAnX2lnaWcnLCAnX2lncycsICdfcmJ1bGsnLCAnX3JkcmFpbicsICdfcmdhdGUnLAogICAgICAgJ19yanVuZCcsICdfcmp1bnMnLCAnX3Jzb3VyY2UnLCAnX3J3ZWxsJywgJ18xb3ZlcmYnLCAnX3RoZXJtYWwnKQpmb3IgbiwgdiBpbiB6aXAobmFtZXMsIHZhbHMpOgogICAgaWYgbm90IG4uc3RhcnRzd2l0aCgndihpbm9pc2VfdG90YWwnKToKICAgICAgICBjb250aW51ZQogICAgaWYgbiA9PSAndihpbm9pc2VfdG90YWwpJzoKICAgICAgICB0b3QgPSB2OyBjb250aW51ZQogICAgZCA9IG5bbGVuKCd2KGlub2lzZV90b3RhbF8nKTotMV0KICAgIGlmICcgJyBpbiBkIG9yIGQuZW5kc3dpdGgoc3ViKToKICAgICAgICBjb250aW51ZQogICAgZGV2W2RdID0gdgpncm91cHMgPSBbKCdyaW4nLCAoJ24ueGludDEueHJpbnAuJywgJ24ueGludDEueHJpbm4uJykpLCAoJ2xpZnQnLCAoJ24ueGludDEueHJsaWZ0JywpKSwgKCdkYWMxJywgKCduLnhpbnQxLnhkYWMxLicsKSksCiAgICAgICAgICAoJ29hMScsICgnbi54aW50MS54b2EuJywpKSwgKCdjMV90cmltJywgKCduLnhpbnQxLnhjMScsKSksICgnc3RhZ2UyJywgKCduLnhpbnQyLicsKSksICgnYmlhcycsICgnbi54Ymlhcy4nLCkpXQphY2MgPSBkaWN0KChnLCAwLjApIGZvciBnLCBfIGluIGdyb3Vwcyk7IGFjY1snb3RoZXInXSA9IDAuMApmb3IgZCwgdiBpbiBkZXYuaXRlbXMoKToKICAgIGZvciBnLCBwcmUgaW4gZ3JvdXBzOgogICAgICAgIGlmIGQuc3RhcnRzd2l0aChwcmUpOgogICAgICAgICAgICBhY2NbZ10gKz0gdiAqIHY7IGJyZWFrCiAgICBlbHNlOgogICAgICAgIGFjY1snb3RoZXInXSArPSB2ICogdgpmb3IgZyBpbiBbZyBmb3IgZywgXyBpbiBncm91cHNdICsgWydvdGhlciddOgogICAgcHJpbnQoJyVzX3V2cm1zID0gJS40ZicgJSAoZywgMWU2ICogbWF0aC5zcXJ0KGFjY1tnXSkpKQpwcmludCgnc3VtX2NoZWNrX3V2cm1zID0gJS40ZicgJSAoMWU2ICogbWF0aC5zcXJ0KHN1bShhY2MudmFsdWVzKCkpKSkpCnRvcCA9IHNvcnRlZChkZXYuaXRlbXMoKSwga2V5PWxhbWJkYSBrdjogLWt2WzFdKVs6OF0KZm9yIGQsIHYgaW4gdG9wOgogICAgcHJpbnQoJyMgdG9wIGNvbnRyaWJ1dG9yICVzICUuM2YgdVZybXMnICUgKGQsIDFlNiAqIHYpKQo= | base64 -d | python3 - noise_totals.raw
 else
   echo "operating point outside VCM +/- 20 mV: no noise figures printed"
 end

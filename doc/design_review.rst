@@ -29,8 +29,9 @@ First review
      - With 150 mV steps the outer comparators need a 0.45 V differential, past the preamp's
        linear range, and lose their gain at ss_cold.
      - serious
-     - 100 mV quantizer step (VREFP 0.8 V, VREFN 0.4 V), every preamp pair at 0.6 V common mode,
-       degenerated NMOS pairs with resistor tails.
+     - Every preamp pair at 0.6 V common mode, degenerated NMOS pairs with an rppd source
+       resistor on each device. The step is now 70 mV (VREFP 0.74 V, VREFN 0.46 V), which leaves
+       the outer thresholds at +/-0.21 V, well inside the linear range (see R6).
      - ``comparator`` bench: delay of all seven comparators at their own thresholds, worst printed.
    * - R3
      - A pointer registered on the falling edge races the retimer, so the wrong cells are driven
@@ -46,7 +47,10 @@ First review
      - serious
      - ``ugb_mhz`` is the crossover of the op-amp's own differential gain in its integrator load.
        The op-amp budget rises to 370 MHz at tt and 270 MHz at ss.
-     - ``int1_loop`` prints ``ugb_mhz`` and ``beta``.
+     - ``int1_loop`` prints ``ugb_mhz`` and ``beta``. The loop gain T comes from an input drive and
+       an output current injection in the same deck, with no source inside the op-amp, and
+       ``ugb_mhz`` is where T / beta crosses unity. Beta includes the op-amp's own input
+       capacitance.
    * - R5
      - The noise budget left out the DAC cells and the lift, which give 65 to 76 uVrms before the
        op-amp.
@@ -56,14 +60,20 @@ First review
    * - R6
      - The second integrator swings to 0.89 V differential between samples.
      - serious
-     - Second integrator scaled by 2/3 (R2 8.3 kohm, Rz 5.5 kohm, C2 1.5 pF, 8 uA cells).
+     - Second integrator scaled by 2/3 (R2 8.3 kohm, Rz 5.5 kohm, C2 1.5 pF, 8 uA cells). The
+       first transistor run still showed OA2 at +/-0.36 V single-ended and a time-domain model of
+       the loop gave +/-0.4 V between samples, past a class-A output at 1.08 V. The quantizer
+       step dropped to 70 mV and the second integrator was scaled by 0.7 again (R2 11.86 kohm,
+       5.6 uA DAC2 cells), which gave +/-0.22 V.
      - ``modulator`` prints ``int1_swing_v`` and ``int2_swing_v`` at every corner.
    * - R7
      - With seven cells a fixed DAC code leaves a net current, so the noise and loop benches have
        no operating point.
      - serious
-     - Three cells each way, both switches of the seventh on, and a differential DC servo below
-       100 Hz in the bench.
+     - Three cells each way and a differential DC servo below 100 Hz in each integrator's bench.
+       The seventh cell is steered to one side and the servo takes up its current, because both of
+       its switches on join the virtual grounds through about 2.6 kohm, which multiplied OA1's
+       noise gain about five times and hid a phase-margin fault of OA2.
      - ``noise``, ``int1_loop``, ``int2_loop`` and ``rc_trim`` print no row figure unless both
        outputs sit within VCM +/- 20 mV.
    * - R8
@@ -77,3 +87,38 @@ First review
      - minor
      - Integrator2 steers DAC2 into the opposite virtual ground.
      - ``modulator`` ``function`` rows. The model's agreement row is open until the model exists.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model would take its loop coefficients from the design table, so a slip such as Rz
+       built at twice its value (a loop oscillating near fs/2) would leave the model's SNDR
+       high while the tone rows still pass.
+     - serious
+     - The model must derive its loop coefficients at each corner from the sampled response of
+       the transistor loop to one DAC pulse, real delays included.
+     - Open: the model is not built yet; the rule stands with its entry in ``signoff/pending``.
+   * - S2
+     - The trim procedure asks for the code whose measured RC is nearest nominal, but no pin
+       shows RC, so a user with a slow chip cannot find the code.
+     - serious
+     - None yet. A replica RC or a forced-selection test mode is needed.
+     - Open: ``trim_measurement`` in ``signoff/pending``. The ``rc_trim`` bench still probes the
+       integrators inside.
+   * - S3
+     - No row limits ``dwa_errors``, so a pointer that never advances passes every row.
+     - serious
+     - The modulator bench exits with an error, printing no figure, unless ``dwa_en`` is high in
+       every checked cycle and the retimed selection and DOUT agree with the reference in every
+       cycle from the end of reset.
+     - ``modulator`` at every corner (``dwa_errors`` and ``dout_errors`` printed).

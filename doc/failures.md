@@ -43,5 +43,30 @@ found from two AC runs of the whole integrator (input drive, output current inje
 probed nets. The common-mode loop gain is taken as vs / (vr - vs) from a VCM drive, which assumes
 that the CMFB pair treats both gates alike. Against a double injection on a private copy of the
 op-amp with its probes, that formula reads 13 to 17 degrees high (CM margin 51 to 60 degrees by
-double injection, at every corner). Both stay above the 45 degree row, and the known bias is
-printed in the bench.
+double injection, at every corner). Both stay above the 45 degree row, and the bias is noted in
+the bench.
+
+## Full scale 1.2 dB high
+The first transistor runs at tt read the -3 dBFS tone at -4.27 dBFS, and a -6 dBFS input at
+-7.25 dBFS. A fit of the first integrator's charge balance cycle by cycle gave 15.9 uA of DAC
+current against 14.65 uA in a static test, with the virtual grounds at 0.22 V instead of 0.3 V.
+The DAC gate line VBD was fed from the IDAC diode through a 100 kohm, 3 pF filter. With about
+7 pF of cell gates on it, the supply ramp kicked VBD 50 mV high and it took over a microsecond to
+recover, so the cells ran 8 to 10 % strong through the whole record. The filter was replaced by a
+2 kohm feed, and VBD now settles within the discarded cycles. The tone reads -3.25 dBFS at tt
+(modulator, tt). The diode's noise now reaches the cells unfiltered, which the model must carry
+as signal-dependent DAC noise.
+
+## Second integrator past its output range
+With a 100 mV step, OA2's outputs swung +/-0.36 V single-ended at -3 dBFS, and a time-domain
+model of the ideal loop gave +/-0.4 V between samples, where the DAC2 step through Rz adds to
+the integrator's own swing. A class-A output at 1.08 V cannot follow that. The quantizer step is
+now 70 mV and the second integrator is scaled by 0.7 (R2 11.86 kohm, 5.6 uA DAC2 cells, VREFP
+0.74 V, VREFN 0.46 V). The swing is +/-0.22 V at tt (modulator, tt).
+
+## Transistor run over its CPU budget
+The 160-cycle run takes about 21 minutes of CPU at tt against a 10 minute budget, with every
+block at transistor level (seven comparators, two op-amps, 18 DAC cells with dummies, seven retimer
+flip-flops) and a 50 ps step limit. On a 250 ns stretch, a 100 ps limit saved 17 % and no limit
+cost 64 % more, with almost twice the time points. The run is recorded as a benchmark, and its
+reduction is still open.
