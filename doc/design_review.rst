@@ -121,4 +121,6 @@ Second review
      - The modulator bench exits with an error, printing no figure, unless ``dwa_en`` is high in
        every checked cycle and the retimed selection and DOUT agree with the reference in every
        cycle from the end of reset.
-     - ``modulator`` at every corner (``dwa_errors`` and ``dout_errors`` printed).
+     - ``modulator`` at every corner (``dwa_errors`` and ``dout_errors`` printed). The planted
+       fault ``dwa_pointer_stuck`` holds the pointer at 0 and is caught by the co-simulation
+       test of the logic.

@@ -39,17 +39,47 @@ is not met or not built yet, each with its reason.
 
 ## Results
 
-All figures below are from the schematic (first-cut transistors, with junction areas and
-estimated wire loads). No block is drawn yet, so nothing here is extracted, and no figure comes
-from a model. Each row names the `signoff sim` run that produced it.
+The figures were made by one `signoff run signoff/imprill.toml` in a clean clone (`.ci/run`).
+Each row names its bench, and "schematic" means first-cut transistors with junction areas and
+estimated wire loads. The rows that the specification asks to be extracted (ugb, noise) are still judged on the
+schematic, because the first integrator is not drawn yet. No figure below comes from a model.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
+|---|---|---|---|---|---|---|
+| In-band tone, -3 dBFS at 1.25 MHz (function_tt, function) | -3.5 to -2.5 dBFS at tt, -4 to -2 elsewhere | -3.24 | -2.98 | -3.20 | -3.36 | modulator, schematic |
+| Power | at most 16 mW at tt | 5.14 | 3.77 | 3.68 | 7.02 | modulator, schematic |
+| Start-up from the supply ramp | at most 400 ns | 172 | 229 | 250 | 133 | modulator, schematic |
+| OA1 unity-gain bandwidth in its integrator load (ugb) | at least 200 MHz at ss | 513 | 347 | 527 | 800 | int1_loop, schematic |
+| First integrator phase margin | at least 45 deg | 56.7 | 64.1 | 57.3 | 47.0 | int1_loop, schematic |
+| First integrator CM phase margin | at least 45 deg | 67.9 | 63.9 | 66.0 | 69.7 | int1_loop, schematic |
+| Second integrator phase margin | at least 45 deg | 58.7 | 60.9 | 62.7 | 56.3 | int2_loop, schematic |
+| Second integrator CM phase margin | at least 45 deg | 75.8 | 72.7 | 73.7 | 77.5 | int2_loop, schematic |
+| Input-referred noise, 1 kHz to 2.5 MHz at 85 C | at most 80 uVrms | 65.5 | 69.8 | not run | 61.2 | noise, schematic, estimate from .noise |
+| Comparator delay, worst of seven | at most 2 ns at ss | not run | 0.99 | 1.06 | not run | comparator, schematic |
+| RC error after trim, worst of -40, 27 and 85 C | at most 7 % | 4.46 | 4.72 | 4.72 | 3.96 | rc_trim, schematic |
+| Peak SNDR, harmonics, model agreement | | | | | | model not built |
+
+The benches run at the corners that the locked limits name for their rows, so the noise bench
+skips ss_cold (85 C at ss is ss_hot) and the comparator bench runs at the slow corners alone.
+The modulator bench also prints, at every corner, `dwa_errors` and `dout_errors` (0 in every run
+above, and the bench gives no figure otherwise), the peak single-ended swing of each integrator
+(0.20, 0.25, 0.24 and 0.19 V for OA1, 0.18, 0.26, 0.25 and 0.17 V for OA2, in the corner order of
+the table) and the trim codes it chose at 27 C (3 and 3 at tt, 0 and 0 at both ss corners, 7 and 6
+at ff_cold). int2_loop prints the second integrator's virtual-ground common mode (0.29 to
+0.32 V) and OA2's tail Vds margin (85 mV at ss_cold). The noise bench splits the total by
+contributor; at tt and 85 C these are DAC1 42.4, OA1 33.8, Rin 30.2, second stage 14.9, lift 10.2
+and bias 9.6 uVrms.
 
 The CPU time of the 160-cycle transistor run (`transient_cpu_s`, one ngspice process on one
-core, the trim search not included) is recorded as a benchmark, not as a test. The plan's budget
-is 10 minutes.
+core, the trim search not included) is recorded as a benchmark, not as a test. Its budget is
+10 minutes.
 
-CPU_TABLE
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| CPU time of the 160-cycle run, s | 1298 | 1289 | 1388 | 1343 |
+
+These come from the same run as the table above, and are over the 10 minute budget; the entry in
+`doc/failures.md` says what was tried.
 
 ## Use
 
