@@ -28,7 +28,9 @@ project needs but does not contain. `signoff run signoff/imprill.toml` simulates
 corners that the locked limits name and holds each figure to the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. While parts of the specification are still
 missing, the verdict is SIGNOFF OPEN, and `signoff/pending` lists every row, cell and fault that
-is not met or not built yet, each with its reason.
+is not met or not built yet, each with its reason. One planted fault is in place so far
+(`tests/faults/dwa_pointer_stuck.patch`, a DWA pointer that never advances), and signoff checks
+that the logic's co-simulation test catches it.
 
 | Corner | Process | Supply | Temperature | rppd, cap_cmim |
 |---|---|---|---|---|
