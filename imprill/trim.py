@@ -50,18 +50,15 @@ def measure_deck(env, copies, temp=None):
             f".include {deck.SPICE / 'integrator2.sp'}", f".include {deck.SPICE / 'bias.sp'}",
             "Vavdd avdd 0 {vdd}", "Vdvdd dv 0 {dvdd}", "Vvcm vcm_src 0 0.6", "Rvcm vcm_src vcm 50",
             deck.bias_sources([f"_{_tag(cell, code)}" for cell, code in copies])]
-    prints = []
-    for cell, code in copies:
-        tag = _tag(cell, code)
-        body.append(_copy(cell, tag, code))
-        prints.append(tag)
+    tags = [_tag(cell, code) for cell, code in copies]
+    body += [_copy(cell, tag, code) for (cell, code), tag in zip(copies, tags)]
     control = ["set num_threads=1", "op"]
-    for tag in prints:
+    for tag in tags:
         control.append(f"let ocm_{tag} = (v(outp_{tag})+v(outn_{tag}))/2")
         control.append(f"let odiff_{tag} = v(outp_{tag})-v(outn_{tag})")
         control.append(f"echo op_{tag} = \"$&ocm_{tag}\" \"$&odiff_{tag}\"")
     control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-    for tag in prints:
+    for tag in tags:
         control.append(f"let hr_{tag} = real(v(outp_{tag})-v(outn_{tag}))")
         control.append(f"let hi_{tag} = imag(v(outp_{tag})-v(outn_{tag}))")
         control.append(f"echo ac_{tag} = \"$&hr_{tag}\" \"$&hi_{tag}\"")
