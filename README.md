@@ -56,13 +56,14 @@ schematic, because the first integrator is not drawn yet. No figure below comes 
 | First integrator CM phase margin | at least 45 deg | 67.9 | 63.9 | 66.0 | 69.7 | int1_loop, schematic |
 | Second integrator phase margin | at least 45 deg | 58.7 | 60.9 | 62.7 | 56.3 | int2_loop, schematic |
 | Second integrator CM phase margin | at least 45 deg | 75.8 | 72.7 | 73.7 | 77.5 | int2_loop, schematic |
-| Input-referred noise, 1 kHz to 2.5 MHz at 85 C | at most 80 uVrms | 65.5 | 69.8 | not run | 61.2 | noise, schematic, estimate from .noise |
-| Comparator delay, worst of seven | at most 2 ns at ss | not run | 0.99 | 1.06 | not run | comparator, schematic |
+| Input-referred noise, 1 kHz to 2.5 MHz at 85 C | at most 80 uVrms | 65.5 | 69.8 | as ss_hot | 61.2 | noise, schematic, estimate from .noise |
+| The same at the corner's own temperature (information) | | 60.9 | 69.8 | 60.2 | 53.3 | noise, schematic, estimate from .noise |
+| Comparator delay, worst of seven | at most 2 ns at ss | 0.64 | 0.99 | 1.06 | 0.46 | comparator, schematic |
 | RC error after trim, worst of -40, 27 and 85 C | at most 7 % | 4.46 | 4.72 | 4.72 | 3.96 | rc_trim, schematic |
 | Peak SNDR, harmonics, model agreement | | | | | | model not built |
 
-The benches run at the corners that the locked limits name for their rows, so the noise bench
-skips ss_cold (85 C at ss is ss_hot) and the comparator bench runs at the slow corners alone.
+The locked rows name fewer corners for the noise and comparator benches, so two information rows
+of the project's own (stretch rows, which gate nothing) run both benches at every corner too.
 The modulator bench also prints, at every corner, `dwa_errors` and `dout_errors` (0 in every run
 above, and the bench gives no figure otherwise), the peak single-ended swing of each integrator
 (0.20, 0.25, 0.24 and 0.19 V for OA1, 0.18, 0.26, 0.25 and 0.17 V for OA2, in the corner order of
