@@ -79,10 +79,11 @@ core, the trim search not included) is recorded as a benchmark, not as a test. I
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| CPU time of the 160-cycle run, s | 1298 | 1289 | 1388 | 1343 |
+| CPU time of the 160-cycle run, s | 1027 | 1034 | 1149 | 1076 |
 
-These come from the same run as the table above, and are over the 10 minute budget; the entry in
-`doc/failures.md` says what was tried.
+These come from the same `.ci/run` as the table above. An earlier run of the same circuits on a
+more heavily loaded machine took 1289 to 1388 s. Both are over the 10 minute budget, and the
+entry in `doc/failures.md` says what was tried.
 
 ## Use
 

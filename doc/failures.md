@@ -65,7 +65,7 @@ now 70 mV and the second integrator is scaled by 0.7 (R2 11.86 kohm, 5.6 uA DAC2
 0.74 V, VREFN 0.46 V). The swing is +/-0.22 V at tt (modulator, tt).
 
 ## Transistor run over its CPU budget
-The 160-cycle run takes about 21 minutes of CPU at tt against a 10 minute budget, with every
+The 160-cycle run takes 17 to 23 minutes of CPU a corner against a 10 minute budget, with every
 block at transistor level (seven comparators, two op-amps, 18 DAC cells with dummies, seven retimer
 flip-flops) and a 50 ps step limit. On a 250 ns stretch, a 100 ps limit saved 17 % and no limit
 cost 64 % more, with almost twice the time points. The run is recorded as a benchmark, and its
