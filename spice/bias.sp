@@ -7,7 +7,8 @@ XMdref IDAC IDAC AVSS AVSS sg13_lv_nmos w=7.6u l=8u ad=2.2p as=2.2p pd=15.8u ps=
 
 * VBD FEED
 * No RC filter here: the cell gates add about 7 pF, and a 100 kohm filter held VBD 50 mV high
-* for over a microsecond after the supply ramp. 2 kohm keeps the settling near 60 ns.
+* for over a microsecond after the supply ramp. With 2 kohm it is back within 1 mV 290 ns after
+* a 20 ns ramp (integrator1 and bias at tt).
 XRvbd IDAC VBD AVSS rppd w=1u l=7.62u b=0
 
 * OP-AMP REFERENCES
