@@ -22,7 +22,7 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim pytest signoff test clean
+.PHONY: all sim pytest signoff test crossed clean
 all: cosim
 
 sim: cosim
@@ -35,6 +35,11 @@ signoff: cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# RECORDS OUTSIDE CI
+# Each block's shortest bench at the crossed corners, written to doc/crossed_corners.md
+crossed: cosim
+	$(PYTHON) crossed/run.py -j 2
 
 clean:
 	rm -rf build
