@@ -124,3 +124,56 @@ Second review
      - ``modulator`` at every corner (``dwa_errors`` and ``dout_errors`` printed). The planted
        fault ``dwa_pointer_stuck`` holds the pointer at 0 and is caught by the co-simulation
        test of the logic.
+
+Third review
+------------
+
+The third review covered the trim measurement through the pins, the drawn first integrator and
+the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A replica oscillator with two comparators loses its budget to their offsets and delay. On a
+       slow die with RC at 1.128 of nominal the code chosen leaves the integrator 6.7 % low at
+       27 C and 7.6 % low at -40 C. The lower threshold at 1.08 V is also out of a plain pair's
+       input range.
+     - serious
+     - One comparator whose threshold the latch moves between two levels symmetric about
+       AVDD/2, so its offset cancels to first order. The code comes from the straight line through
+       the periods at codes 0 and 7 with the designed Cfix/Cunit ratio, which removes the delay
+       and any fixed node capacitance.
+     - ``rc_trim`` chooses its code from the oscillator at every corner and prints
+       ``replica_error_pct`` against the integrator's own RC (row ``replica_error``, 1.5 %).
+       The row ``replica_mismatch`` runs it with 5 fixed-seed samples.
+   * - R11
+     - A trim search that steps all eight codes to a settled period costs 4 to 6 CPU minutes and
+       runs 36 times in a sign-off run.
+     - serious
+     - Benches time one period at codes 0 and 7 only, each from an initial condition at the lower
+       threshold, with interpolated crossings. The user's count of RCOUT over a CLK window runs
+       once, outside CI.
+     - The README records each bench's CPU time at tt and CI's wall time. ``make trim-demo`` runs
+       the user's procedure on transistors at tt.
+   * - R12
+     - Comparing the model with every error source off against the ideal loop within 0.5 dB fails
+       a correct model, because the sampled loop at a slow corner differs from (2, -1).
+     - minor
+     - The model is compared with a plain simulation of the same sampled coefficients, and with the
+       ideal loop only when given the ideal coefficients.
+     - Open: the model is not built yet (``model`` in ``signoff/pending``).
+   * - R13
+     - Under a layout fault only nets labelled in the top cell can be probed, so a planted slip
+       would void ``int1_loop`` and ``noise`` instead of failing a row.
+     - minor
+     - The layout labels vgp, vgn and the op-amp's CMFB sense node as non-pin labels in the top
+       cell.
+     - The layout fault names the check that must catch it, and the benches that list
+       integrator1 run on the extracted netlist at every corner.

@@ -70,3 +70,19 @@ block at transistor level (seven comparators, two op-amps, 18 DAC cells with dum
 flip-flops) and a 50 ps step limit. On a 250 ns stretch, a 100 ps limit saved 17 % and no limit
 cost 64 % more, with almost twice the time points. The run is recorded as a benchmark, and its
 reduction is still open.
+
+## Probe names swallowed by an ngspice variable
+The first comparator offset deck built its probe names in a loop, as
+`v(xquantizer.xcomparator_$k.second_plus)`. ngspice read `$k.second_plus` as one variable name,
+so no vector was found. The deck now writes the seven `let` lines out.
+
+## Vector renamed in the raw file
+In the DAC1 matching deck, `let cell = v(select)` was written to the raw file under the name
+`v(cell)`, and the post script could not find it. The index is now computed
+(`floor(v(select) + 0.5)`), which keeps its own name.
+
+## Output window too tight under mismatch
+With mismatch on, OA1's output common mode moved up to 17.2 mV from VCM (tt, one of five
+samples) because of the CMFB pair's own offset. That is close to the 20 mV window that the
+nominal benches use. The DAC1 matching bench holds each output to VCM +/- 50 mV, which still
+catches a servo at its limit or a saturated op-amp.
