@@ -14,8 +14,4 @@ Xcell6 OUTP OUTN SW6 SWB6 VB AVSS dac_cell w={w}
 * END DUMMIES
 Xdummy0 AVSS AVSS AVSS AVSS AVSS AVSS dac_cell w={w}
 Xdummy1 AVSS AVSS AVSS AVSS AVSS AVSS dac_cell w={w}
-
-* OUTPUT BUSES
-Cwire_outp OUTP AVSS 25f
-Cwire_outn OUTN AVSS 25f
 .ends dac_array

@@ -9,5 +9,4 @@ XMsrc tail VB AVSS AVSS sg13_lv_nmos w={w} l=8u ad={w*0.29e-6} as={w*0.29e-6} pd
 XMswp OUTP SW tail AVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMswn OUTN SWB tail AVSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-Cwire_tail tail AVSS 5f
 .ends dac_cell

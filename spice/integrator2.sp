@@ -1,3 +1,5 @@
+.include dac_array.sp
+
 .subckt integrator2 INP INN OUTP OUTN SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 TRIM0 TRIM1 TRIM2 VCM VBD IB AVDD AVSS
 
 * INPUT RESISTORS
@@ -34,8 +36,13 @@ XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=4.48u l=8u ad=1.3p as=1.3p pd=9.54u ps=
 xoa vgn vgp OUTP OUTN VCM IB AVDD AVSS opamp
 
 * WIRE ESTIMATES
+* The DAC2 estimates sit here, on the virtual grounds: 25 fF of output bus on each, and half
+* of the seven 5 fF cell tails, which reach a virtual ground through whichever switch is on.
+* The dummy cells' tails float, so theirs carried no load.
 Cwire_vgp vgp AVSS 40f
 Cwire_vgn vgn AVSS 40f
+Cwire_dac2p vgp AVSS 42.5f
+Cwire_dac2n vgn AVSS 42.5f
 Cwire_outp OUTP AVSS 40f
 Cwire_outn OUTN AVSS 40f
 .ends integrator2
