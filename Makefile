@@ -18,6 +18,20 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 	  || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 
+# LAYOUT
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: layout plot
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py
+	$(PYTHON_EXE) layout/integrator1.py
+
+plot: doc/integrator1_layout.png
+
+doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/gds/integrator1.gds $@
+
 # SIMULATION, TESTS AND SIGN-OFF
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
