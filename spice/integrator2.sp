@@ -1,3 +1,5 @@
+.include opamp.sp
+.include cap_array.sp
 .include dac_array.sp
 
 .subckt integrator2 INP INN OUTP OUTN SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 TRIM0 TRIM1 TRIM2 VCM VBD IB AVDD AVSS
