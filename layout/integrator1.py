@@ -73,23 +73,20 @@ def label(net, layer, x, y, pin=False):
 
 # TRANSISTORS
 class Transistor:
-    """One kit PCell with its lower-left active corner at (x, y), fingers joined.
+    """A kit PCell with its active area's lower-left corner at (x, y) and its fingers joined.
 
-    Gates are joined by a poly bar below the active area (above it with gate_top), which
-    carries an M1 strip and an M2 track at gate_y. Each source and drain column gets an M1
-    pad and a via to an M2 track at the y given; a track outside the active area is reached
-    by extending the columns away from the gate bar.
+    The gates share a poly bar below the active area (above it with gate_top) and an M2 track
+    along it at gate_y. Sources and drains go to M2 tracks at source_y and drain_y, and a
+    track outside the active area is reached by extending the columns away from the bar.
     """
 
     def __init__(self, kind, w, l, ng, x, y, drain, gate, source, drain_y=None, source_y=None, gate_top=False):
-        self.x, self.y, self.l, self.ng = x, y, l, ng
-        self.finger = round(w / ng, 3)
-        self.pitch = l + 0.38
-        self.right = x + ng * self.pitch + 0.30
-        self.top = y + self.finger
+        self.y = y
+        self.top = y + round(w / ng, 3)
+        pitch = l + 0.38
         instance(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, y)
-        self.columns = [x + 0.15 + i * self.pitch for i in range(ng + 1)]
-        self.gates = [x + 0.34 + i * self.pitch + l / 2 for i in range(ng)]
+        self.columns = [x + 0.15 + i * pitch for i in range(ng + 1)]
+        self.gates = [x + 0.34 + i * pitch + l / 2 for i in range(ng)]
         self.nets = {"D": drain, "G": gate, "S": source}
         self.track_y = {}
 
@@ -110,12 +107,9 @@ class Transistor:
             if track is not None:
                 self.track(role, track)
 
-    def role_columns(self, role):
-        return self.columns[0 if role == "S" else 1::2]
-
-    def track(self, role, y, columns=None):
+    def track(self, role, y):
         net = self.nets[role]
-        columns = columns or self.role_columns(role)
+        columns = self.columns[0 if role == "S" else 1::2]
         self.track_y[role] = y
         for xc in columns:
             low, high = min(y - 0.145, self.y), max(y + 0.145, self.top)
@@ -123,7 +117,6 @@ class Transistor:
             box("Metal1", xc - 0.105, y - 0.145, xc + 0.105, y + 0.145, net)
             box("Via1", xc - 0.095, y - 0.095, xc + 0.095, y + 0.095)
         box("Metal2", columns[0] - 0.15, y - 0.15, columns[-1] + 0.15, y + 0.15, net)
-
 
 
 def riser(net, x, y1, y2, taps=(), pin=False, pad=(0.4, 0.4)):
@@ -134,8 +127,13 @@ def riser(net, x, y1, y2, taps=(), pin=False, pad=(0.4, 0.4)):
 
 
 def resistor(w, l, x, y, b=0):
-    """An rppd with its body's lower-left corner at (x, y); returns the centres of its two heads."""
+    """An rppd with its body's lower-left corner at (x, y); returns the centres of its two heads.
+
+    With an odd number of bends both heads are at the bottom, the second one 20 nm lower.
+    """
     instance("rppd", {"w": f"{w}u", "l": f"{l}u", "b": b}, x, y)
+    if b % 2:
+        return (x + w / 2, y - 0.28), (x + (b + 1) * w + b * 0.18 - w / 2, y - 0.30)
     return (x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)
 
 
@@ -149,7 +147,6 @@ def head(point, net, to_y=None, width=0.46):
 
 def capacitor(side, x, y):
     instance("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-    return db.DBox(x, y, x + side, y + side)
 
 
 # DAC1
@@ -233,9 +230,9 @@ wire("Metal2", -11.0, row_y["T3"], strips[5][1][0], row_y["T3"], "vgp")
 wire("Metal2", strips[6][1][0], row_y["T3"], 11.0, row_y["T3"], "vgn")
 
 # Dummies and Rin's outer ends
-for strip, net, x in ((0, "AVSS", -8.75), (11, "AVSS", 8.75)):
+for strip in (0, 11):
     for end in (0, 1):
-        head(strips[strip][end], net)
+        head(strips[strip][end], "AVSS")
 for strip, net in ((5, "INP"), (6, "INN")):
     head(strips[strip][0], net, width=0.96)
     riser(net, strips[strip][0][0], strips[strip][0][1], PIN_Y, pin=True)
@@ -254,7 +251,7 @@ def at(side, offset, width=0.0):
     return side * offset - (width if side < 0 else 0.0)
 
 
-for side, vg, out in ((-1, "vgp", "OUTP"), (1, "vgn", "OUTN")):
+for side, vg, out, suffix in ((-1, "vgp", "OUTP", "p"), (1, "vgn", "OUTN", "n")):
     for column in (0, 1):
         for row in (0, 1):
             capacitor(FIXED, at(side, 12 + column * (FIXED + 1.2), FIXED), C_Y + row * (FIXED + 1.2))
@@ -272,7 +269,7 @@ for side, vg, out in ((-1, "vgp", "OUTP"), (1, "vgn", "OUTN")):
     # Trim switches
     switches = {}
     for bit, offset, width, drain_y in ((0, 76.5, 2, 18.5), (1, 80.0, 4, 20.5), (2, 66.0, 8, 24.5)):
-        switch = Transistor("nmos", width, 0.13, 1, side * offset - 0.405, TRIM_SWITCH_Y, f"bot{bit}{side}", f"TRIM{bit}", vg,
+        switch = Transistor("nmos", width, 0.13, 1, side * offset - 0.405, TRIM_SWITCH_Y, f"bot{bit}{suffix}", f"TRIM{bit}", vg,
                             drain_y=drain_y, source_y=TRIM_SWITCH_Y + 0.5)
         riser(f"TRIM{bit}", switch.gates[0], switch.gate_y, TRIM_Y[bit])
         via(2, switch.gates[0], TRIM_Y[bit], f"TRIM{bit}")
@@ -286,14 +283,14 @@ for side, vg, out in ((-1, "vgp", "OUTP"), (1, "vgn", "OUTN")):
     stack(side * 11.0, 45.0, 2, 4, vg)
     for bit in (1, 2):
         xd = switches[bit].columns[1]
-        stack(xd, switches[bit].track_y["D"], 1, 4, f"bot{bit}{side}")
-        box("Metal5", xd - 0.3, switches[bit].track_y["D"] - 0.2, xd + 0.3, C_Y, f"bot{bit}{side}")
+        stack(xd, switches[bit].track_y["D"], 1, 4, f"bot{bit}{suffix}")
+        box("Metal5", xd - 0.3, switches[bit].track_y["D"] - 0.2, xd + 0.3, C_Y, f"bot{bit}{suffix}")
     xd = switches[0].columns[1]
-    stack(xd, 18.5, 1, 3, f"bot0{side}")
-    wire("Metal4", xd, 18.5, side * 87.5, 18.5, f"bot0{side}")
-    wire("Metal4", side * 87.5, 18.5, side * 87.5, C_Y + 2 * UNIT + 8.0, f"bot0{side}")
-    via(3, side * 87.5, C_Y + 2 * UNIT + 8.0, f"bot0{side}")
-    box("Metal5", side * 85.5, C_Y + 2 * UNIT + 7.2, side * 87.8, C_Y + 2 * UNIT + 8.8, f"bot0{side}")
+    stack(xd, 18.5, 1, 3, f"bot0{suffix}")
+    wire("Metal4", xd, 18.5, side * 87.5, 18.5, f"bot0{suffix}")
+    wire("Metal4", side * 87.5, 18.5, side * 87.5, C_Y + 2 * UNIT + 8.0, f"bot0{suffix}")
+    via(3, side * 87.5, C_Y + 2 * UNIT + 8.0, f"bot0{suffix}")
+    box("Metal5", side * 85.5, C_Y + 2 * UNIT + 7.2, side * 87.8, C_Y + 2 * UNIT + 8.8, f"bot0{suffix}")
 
     # OUTP and OUTN to the op-amp row above
     box("TopMetal1", side * 56, C_Y + 40, side * 58, 143.0, out)
@@ -303,32 +300,38 @@ for bit, y in TRIM_Y.items():
 
 
 # VIRTUAL GROUNDS AND AVSS SPINES
+# OP-AMP ROWS
+YA, YB, YC, YD, YE = 76.0, 91.5, 99.8, 111.0, 125.5
+SUB_TAP_Y, AVDD_TAP_Y, RAIL_Y, NCMS_Y, AVDD_TOP_Y, TOP_Y = 89.0, 122.0, 122.5, 124.4, 138.0, 146.0
+LANE_VBQ, LANE_VBNC, LANE_O1, LANE_VCMFB, LANE_VBPC, LANE_VBP2 = 96.3, 97.0, 97.7, 106.5, 107.2, 107.9
+HEAD_Y, OUT_STACK_Y, PORT_Y = YE - 0.28, YE + 1.0, 109.3
+TAIL_TAP_Y, WELL_TAP_Y = YA + 8.8, YA + 10.6
+
 for side, vg in ((-1, "vgp"), (1, "vgn")):
-    riser(vg, side * 11.0, DAC_VG_Y, 74.8 if side < 0 else 74.1, taps=[row_y["T3"]])
-    riser("AVSS", side * 8.75, 89.5, PIN_Y, taps=[bottom_y, top_y], pin=True)
+    riser(vg, side * 11.0, DAC_VG_Y, YA - 1.2 if side < 0 else YA - 1.9, taps=[row_y["T3"]])
+    riser("AVSS", side * 8.75, YB + 0.8, PIN_Y, taps=[bottom_y, top_y, SUB_TAP_Y + 0.5], pin=True)
     stack(side * 8.75, DAC_TAP_Y + 0.5, 0, 2, "AVSS", pad=(0.3, 0.5))
 
 
 # OP-AMP ROW A: TAIL AND INPUT PAIR
 # The pair is M1 M2 M2 M1 in its own n-well, tied to the tail. The tail source is split in
 # two halves on either side, in the AVDD well.
-YA = 76.0
-tails = [Transistor("pmos", 100, 1, 10, x, YA, "tail", "IB", "AVDD", drain_y=YA + 1.0, source_y=87.1) for x in (-33.5, 19.4)]
+tails = [Transistor("pmos", 100, 1, 10, x, YA, "tail", "IB", "AVDD", drain_y=YA + 1.0, source_y=WELL_TAP_Y + 0.5) for x in (-33.5, 19.4)]
 pair = [Transistor("pmos", 48, 0.75, 6, x, YA, drain, gate, "tail", drain_y=y, source_y=YA + 1.0)
         for x, drain, gate, y in ((-15.66, "fa", "vgn", YA + 3.0), (-7.58, "fb", "vgp", YA + 5.0),
                                   (0.5, "fb", "vgp", YA + 5.0), (8.58, "fa", "vgn", YA + 3.0))]
 for x in (-33.8, 19.1):
-    instance("ntap1", {"w": "14.7u", "l": "1u"}, x, 86.6)
+    instance("ntap1", {"w": "14.7u", "l": "1u"}, x, WELL_TAP_Y)
     box("NWell", x - 0.3, YA - 0.6, x + 15.0, 88.0)
-instance("ntap1", {"w": "31.32u", "l": "1u"}, -15.66, 84.8)
+instance("ntap1", {"w": "31.32u", "l": "1u"}, -15.66, TAIL_TAP_Y)
 box("NWell", -16.3, YA - 0.6, 16.3, 86.1)
 
 wire("Metal2", tails[0].columns[1], YA + 1.0, tails[1].columns[-2], YA + 1.0, "tail")
 wire("Metal2", pair[0].columns[1], YA + 3.0, pair[3].columns[-2], YA + 3.0, "fa")
 wire("Metal2", pair[1].columns[1], YA + 5.0, pair[2].columns[-2], YA + 5.0, "fb")
-wire("Metal2", -33.5, 87.1, 33.5, 87.1, "AVDD")
-riser("tail", 0.0, YA + 1.0, 85.3)
-stack(0.0, 85.3, 0, 1, "tail")
+wire("Metal2", -33.5, WELL_TAP_Y + 0.5, 33.5, WELL_TAP_Y + 0.5, "AVDD")
+riser("tail", 0.0, YA + 1.0, TAIL_TAP_Y + 0.5)
+stack(0.0, TAIL_TAP_Y + 0.5, 0, 1, "tail")
 
 # Gates
 wire("Metal2", pair[1].gates[0], pair[1].gate_y, pair[2].gates[-1], pair[2].gate_y, "vgp")
@@ -344,8 +347,7 @@ for x in (-31.0, 31.0):
 
 # OP-AMP ROW B: FOLD SINKS
 # MS1 MS2 MS2 MS1 with 7 and 6 fingers per piece, since 13 fingers do not split evenly.
-YB = 91.5
-instance("ptap1", {"w": "134u", "l": "1u"}, -67.0, 89.0)
+instance("ptap1", {"w": "134u", "l": "1u"}, -67.0, SUB_TAP_Y)
 sinks = [Transistor("nmos", 4 * fingers, 4, fingers, x, YB, drain, "vbn", "AVSS", drain_y=y, source_y=YB + 0.8)
          for x, fingers, drain, y in ((-59.04, 7, "fa", YB + 2.0), (-27.08, 6, "fb", YB + 3.2),
                                       (0.5, 7, "fb", YB + 3.2), (32.46, 6, "fa", YB + 2.0))]
@@ -358,29 +360,25 @@ for x, y in ((-13.0, YA + 3.0), (14.5, YA + 3.0)):
 for x in (-4.0, 4.0):
     riser("fb", x, YA + 5.0, YB + 3.2)
 for x in (-40.0, 40.0):
-    riser("AVSS", x, 89.5, YB + 0.8)
-    stack(x, 89.5, 0, 1, "AVSS")
-for x in (-8.75, 8.75):
-    riser("AVSS", x, 89.5, YB + 0.8)
-    stack(x, 89.5, 0, 1, "AVSS")
+    riser("AVSS", x, SUB_TAP_Y + 0.5, YB + 0.8)
+for x in (-40.0, -8.75, 8.75, 40.0):
+    stack(x, SUB_TAP_Y + 0.5, 0, 1, "AVSS")
 
 
 # OP-AMP ROW C: CASCODES, OUTPUT SINKS, CMFB PAIR, NMOS BIAS
-YC = 99.8
-LANE_VBQ, LANE_VBNC, LANE_O1, LANE_VCMFB, LANE_VBPC, LANE_VBP2 = 96.3, 97.0, 97.7, 106.5, 107.2, 107.9
 mqt = Transistor("nmos", 64, 1, 16, -11.19, YC, "cmt", "vbq", "AVSS", drain_y=YC + 0.8, source_y=YC + 2.2)
 mq1 = Transistor("nmos", 32, 1, 8, -24.03, YC, "vcmfb", "xoa_ncms", "cmt", drain_y=YC + 2.2, source_y=YC + 0.8)
 mq2 = Transistor("nmos", 32, 1, 8, 12.69, YC, "cmd", "VCM", "cmt", drain_y=YC + 2.2, source_y=YC + 0.8)
 wire("Metal2", mq1.columns[0], YC + 0.8, mq2.columns[-1], YC + 0.8, "cmt")
 riser("vbq", -6.0, mqt.gate_y, LANE_VBQ)
 riser("AVSS", 6.0, YB + 0.8, YC + 2.2)
-riser("xoa_ncms", -18.0, mq1.gate_y, 124.4)
-via(2, -18.0, 124.4, "xoa_ncms")
-riser("VCM", 18.0, mq2.gate_y, 109.3)
-via(2, 18.0, 109.3, "VCM")
-wire("Metal4", 18.0, 109.3, 92.0, 109.3, "VCM")
+riser("xoa_ncms", -18.0, mq1.gate_y, NCMS_Y)
+via(2, -18.0, NCMS_Y, "xoa_ncms")
+riser("VCM", 18.0, mq2.gate_y, PORT_Y)
+via(2, 18.0, PORT_Y, "VCM")
+wire("Metal4", 18.0, PORT_Y, 92.0, PORT_Y, "VCM")
 
-for side, out, o1, fold, vg_side in ((-1, "OUTP", "o1a", "fa", "a"), (1, "OUTN", "o1b", "fb", "b")):
+for side, out, o1, fold in ((-1, "OUTP", "o1a", "fa"), (1, "OUTN", "o1b", "fb")):
     cascode = Transistor("nmos", 6, 0.13, 2, -30.0 if side < 0 else 28.68, YC, o1, "vbnc", fold,
                          drain_y=YC + 2.2, source_y=YC + 0.6)
     output = Transistor("nmos", 60, 0.13, 10, -39.0 if side < 0 else 33.6, YC, out, o1, "AVSS",
@@ -392,8 +390,8 @@ for side, out, o1, fold, vg_side in ((-1, "OUTP", "o1a", "fa", "a"), (1, "OUTN",
     riser("AVSS", side * 38.0, YB + 0.8, YC + 1.0)
     riser(o1, side * 37.0, output.gate_y, LANE_O1)
     wire("Metal2", side * 37.0, LANE_O1, side * 27.0, LANE_O1, o1)
-    riser(o1, side * 27.0, LANE_O1, 125.22, taps=[YC + 2.2, 112.0])
-    riser(out, side * 35.0, YC + 4.6, 126.5, taps=[112.0])
+    riser(o1, side * 27.0, LANE_O1, HEAD_Y, taps=[YC + 2.2, YD + 1.0])
+    riser(out, side * 35.0, YC + 4.6, OUT_STACK_Y, taps=[YD + 1.0])
 wire("Metal2", -46.4, LANE_VBNC, 29.34, LANE_VBNC, "vbnc")
 wire("Metal2", -54.47, LANE_VBQ, -6.0, LANE_VBQ, "vbq")
 
@@ -406,9 +404,9 @@ wire("Metal2", mb2.columns[0], YC + 0.8, mb12.columns[-1], YC + 0.8, "AVSS")
 wire("Metal2", mb4.columns[0], YC + 1.0, mb5.columns[1], YC + 1.0, "nb4")
 riser("AVSS", -57.5, YB + 0.8, YC + 0.8)
 riser("AVSS", mb5.columns[0], YB + 0.8, YC + 2.0)
-riser("vbn", -61.47, YB - 0.38, 112.0, taps=[mb2.gate_y, YC + 2.4])
-riser("vbq", -54.47, LANE_VBQ, 115.0, taps=[mb12.gate_y, YC + 2.4])
-riser("vbnc", -46.4, LANE_VBNC, 113.5, taps=[mb4.gate_y, YC + 3.0])
+riser("vbn", -61.47, YB - 0.38, YD + 1.0, taps=[mb2.gate_y, YC + 2.4])
+riser("vbq", -54.47, LANE_VBQ, YD + 4.0, taps=[mb12.gate_y, YC + 2.4])
+riser("vbnc", -46.4, LANE_VBNC, YD + 2.5, taps=[mb4.gate_y, YC + 3.0])
 riser("vbnc", mb5.gates[0], mb5.gate_y, LANE_VBNC)
 
 # NMOS bias, right
@@ -423,8 +421,7 @@ riser("vbp2", mb9.columns[1], YC + 2.4, LANE_VBP2)
 
 # OP-AMP ROW D: PMOS CASCODES, CMFB LOADS, OUTPUT SOURCES, PMOS BIAS
 # Every source on AVDD runs its columns up into the n-well tap.
-YD, RAIL_Y = 111.0, 122.5
-instance("ntap1", {"w": "130u", "l": "1u"}, -65.0, 122.0)
+instance("ntap1", {"w": "130u", "l": "1u"}, -65.0, AVDD_TAP_Y)
 box("NWell", -66.0, 109.9, 66.0, 123.6)
 for side, out, o1, pa, spa, sq, vgate in ((-1, "OUTP", "o1a", "pa", "spa", "sq3", "vcmfb"), (1, "OUTN", "o1b", "pb", "spb", "sq4", "cmd")):
     source = Transistor("pmos", 100, 0.2, 10, -39.35 if side < 0 else 33.25, YD, out, "vbp2", "AVDD",
@@ -441,8 +438,8 @@ for side, out, o1, pa, spa, sq, vgate in ((-1, "OUTP", "o1a", "pa", "spa", "sq3"
     riser("vbp2", side * 37.5, source.gate_y, LANE_VBP2)
     riser("vbpc", cascode.columns[1], cascode.gate_y, LANE_VBPC)
     riser("vcmfb", side * 24.25, mpq.gate_y, LANE_VCMFB)
-    riser(spa, side * 24.25, YD + 1.0, 125.22)
-    riser(sq, side * 20.6, YD + 3.0, 125.22)
+    riser(spa, side * 24.25, YD + 1.0, HEAD_Y)
+    riser(sq, side * 20.6, YD + 3.0, HEAD_Y)
     riser(vgate, side * 19.12, YC + 2.2, YD + 1.0, taps=[load.gate_y] + ([LANE_VCMFB] if side < 0 else []))
 wire("Metal2", -24.25, LANE_VCMFB, 24.25, LANE_VCMFB, "vcmfb")
 wire("Metal2", -29.27, LANE_VBPC, 47.53, LANE_VBPC, "vbpc")
@@ -460,8 +457,8 @@ wire("Metal2", mb3.columns[1], YD + 2.5, -46.4, YD + 2.5, "vbnc")
 wire("Metal2", mb11.columns[1], YD + 4.0, -54.47, YD + 4.0, "vbq")
 riser("IB", mb0.columns[1], YD + 1.0, mb0.gate_y)
 riser("IB", -41.0, YA - 2.6, mb0.gate_y)
-via(2, -41.0, 109.3, "IB")
-wire("Metal4", -41.0, 109.3, -92.0, 109.3, "IB")
+via(2, -41.0, PORT_Y, "IB")
+wire("Metal4", -41.0, PORT_Y, -92.0, PORT_Y, "IB")
 
 # PMOS bias, right: cascode and output-load gates
 mb7 = Transistor("pmos", 8, 0.2, 1, 44.0, YD, "vbpc", "vbpc", "pb7", drain_y=YD + 2.0, source_y=YD + 0.5)
@@ -475,12 +472,11 @@ riser("vbp2", 50.6, YD + 2.0, LANE_VBP2, taps=[mb10.gate_y])
 
 
 # OP-AMP ROW E: COMPENSATION, CMFB SENSE, DEGENERATION
-YE, NCMS_Y, AVDD_TOP_Y, TOP_Y = 125.5, 124.4, 138.0, 146.0
 wire("Metal4", -60.71, NCMS_Y, 60.71, NCMS_Y, "xoa_ncms")
 wire("Metal2", -24.25, AVDD_TOP_Y, 24.25, AVDD_TOP_Y, "AVDD")
 for side, out, o1, cz, spa, sq in ((-1, "OUTP", "o1a", "cza", "spa", "sq3"), (1, "OUTN", "o1b", "czb", "spb", "sq4")):
-    miller = capacitor(15.5, at(side, 39.5, 15.5), YE)
-    sense = capacitor(10, at(side, 4.5, 10), YE)
+    capacitor(15.5, at(side, 39.5, 15.5), YE)
+    capacitor(10, at(side, 4.5, 10), YE)
 
     # Nulling resistor and source degeneration
     zero = resistor(1, 3.5, side * 27.0 - 0.5, YE)
@@ -494,8 +490,8 @@ for side, out, o1, cz, spa, sq in ((-1, "OUTP", "o1a", "cza", "spa", "sq3"), (1,
         head(degeneration[1], "AVDD", AVDD_TOP_Y, width=0.96)
 
     # CMFB sense resistor, bent
-    sense_resistor = resistor(0.5, 18.365, -63.0 if side < 0 else 60.46, YE, b=3)
-    outer, inner = (sense_resistor[0], (-60.71, YE - 0.3)) if side < 0 else ((62.75, YE - 0.3), sense_resistor[0])
+    sense_ends = resistor(0.5, 18.365, -63.0 if side < 0 else 60.46, YE, b=3)
+    outer, inner = sense_ends if side < 0 else sense_ends[::-1]
     head(outer, out)
     stack(outer[0], outer[1], 1, 5, out)
     head(inner, "xoa_ncms", NCMS_Y)
@@ -504,20 +500,20 @@ for side, out, o1, cz, spa, sq in ((-1, "OUTP", "o1a", "cza", "spa", "sq3"), (1,
     via(3, side * 9.5, NCMS_Y, "xoa_ncms")
 
     # Output on TopMetal1
-    stack(side * 35.0, 126.5, 2, 5, out)
-    box("TopMetal1", side * 35.85, 126.5, side * 34.15, 139.0, out)
+    stack(side * 35.0, OUT_STACK_Y, 2, 5, out)
+    box("TopMetal1", side * 35.85, OUT_STACK_Y, side * 34.15, 139.0, out)
     box("TopMetal1", side * 58.0, 137.0, side * 8.5, 139.0, out)
     box("TopMetal1", side * 14.54, 134.0, side * 4.46, 139.0, out)
     box("TopMetal1", side * 58.0, 124.37, side * 54.5, 141.0, out)
     box("TopMetal1", side * 64.4, 124.37, side * 56.0, 126.07, out)
 
-riser("AVDD", -2.0, row_y["T4"], TOP_Y, taps=[87.1, RAIL_Y, AVDD_TOP_Y], pin=True)
+riser("AVDD", -2.0, row_y["T4"], TOP_Y, taps=[WELL_TAP_Y + 0.5, RAIL_Y, AVDD_TOP_Y], pin=True)
 
 
 # PINS AND PROBED NETS
 pins = [("AVDD", "Metal3", -2.0, TOP_Y - 0.5), ("VBD", "Metal3", -5.0, PIN_Y + 0.5),
         ("INP", "Metal3", -1.0, PIN_Y + 0.5), ("INN", "Metal3", 1.0, PIN_Y + 0.5),
-        ("AVSS", "Metal3", -8.75, PIN_Y + 0.5), ("IB", "Metal4", -91.5, 109.3), ("VCM", "Metal4", 91.5, 109.3),
+        ("AVSS", "Metal3", -8.75, PIN_Y + 0.5), ("IB", "Metal4", -91.5, PORT_Y), ("VCM", "Metal4", 91.5, PORT_Y),
         ("OUTP", "TopMetal1", -57.0, 142.0), ("OUTN", "TopMetal1", 57.0, 142.0)]
 pins += [(f"TRIM{bit}", "Metal4", -91.5, y) for bit, y in TRIM_Y.items()]
 for cell_index in range(7):
