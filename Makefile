@@ -45,7 +45,7 @@ sim: cosim
 pytest: cosim
 	$(PYTHON) -m pytest -q
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -93,6 +93,9 @@ Two commands do the set-up on a fresh machine, from the project's root:
   figures.
 - `make test` runs every pytest case and then `signoff run` on each configuration in `signoff/`.
 
+`make layout` draws the first integrator into `build/gds/integrator1.gds` (`make test` does this
+first), and `make plot` renders it to `doc/integrator1_layout.png`.
+
 `.ci/run` installs what these need (Debian's make and g++, numpy and pytest from PyPI), runs
 `make test` and prints `signoff/pending`. ngspice 45, Verilator, Yosys and the IHP SG13G2 kit come
 with the machine.
