@@ -38,9 +38,9 @@ XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=4.48u l=8u ad=1.3p as=1.3p pd=9.54u ps=
 xoa vgn vgp OUTP OUTN VCM IB AVDD AVSS opamp
 
 * WIRE ESTIMATES
-* The DAC2 estimates sit here, on the virtual grounds: 25 fF of output bus on each, and half
-* of the seven 5 fF cell tails, which reach a virtual ground through whichever switch is on.
-* The dummy cells' tails float, so theirs carried no load.
+* Cwire_dac2 came out of the shared DAC files: the 25 fF of each output bus, and half of the
+* seven 5 fF cell tails, which reach a virtual ground through whichever switch is on. The
+* dummy cells' tails float, so their estimates carried no load and were dropped.
 Cwire_vgp vgp AVSS 40f
 Cwire_vgn vgn AVSS 40f
 Cwire_dac2p vgp AVSS 42.5f
