@@ -299,14 +299,14 @@ for bit, y in TRIM_Y.items():
     wire("Metal4", -92.0, y, 92.0, y, f"TRIM{bit}")
 
 
-# VIRTUAL GROUNDS AND AVSS SPINES
-# OP-AMP ROWS
+# OP-AMP ROWS, VIRTUAL GROUNDS AND AVSS SPINES
 YA, YB, YC, YD, YE = 76.0, 91.5, 99.8, 111.0, 125.5
 SUB_TAP_Y, AVDD_TAP_Y, RAIL_Y, NCMS_Y, AVDD_TOP_Y, TOP_Y = 89.0, 122.0, 122.5, 124.4, 138.0, 146.0
 LANE_VBQ, LANE_VBNC, LANE_O1, LANE_VCMFB, LANE_VBPC, LANE_VBP2 = 96.3, 97.0, 97.7, 106.5, 107.2, 107.9
 HEAD_Y, OUT_STACK_Y, PORT_Y = YE - 0.28, YE + 1.0, 109.3
 TAIL_TAP_Y, WELL_TAP_Y = YA + 8.8, YA + 10.6
 
+# Spines
 for side, vg in ((-1, "vgp"), (1, "vgn")):
     riser(vg, side * 11.0, DAC_VG_Y, YA - 1.2 if side < 0 else YA - 1.9, taps=[row_y["T3"]])
     riser("AVSS", side * 8.75, YB + 0.8, PIN_Y, taps=[bottom_y, top_y, SUB_TAP_Y + 0.5], pin=True)
