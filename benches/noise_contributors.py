@@ -9,7 +9,8 @@ from imprill import noise
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    total, groups = noise.contributors(noise.read_integrated(folder / "noise_totals.raw"))
+    extra = noise.extracted_groups((folder / "cells.spice").read_text())
+    total, groups = noise.contributors(noise.read_integrated(folder / "noise_totals.raw"), extra)
     for group, value in groups.items():
         print(f"{group}_uvrms = {value * 1e6:.4f}")
     print(f"total_check_uvrms = {total * 1e6:.4f}")

@@ -14,6 +14,7 @@ GROUPS = (
     ("bias", ("n.xbias.",)),
 )
 TOTAL = "inoise_total"
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 
 class NoiseError(ValueError):
@@ -54,8 +55,56 @@ def read_integrated(path):
     return dict(zip(names, values))
 
 
-def contributors(values):
-    """Total and each group's input-referred noise in Vrms, from the per-device integrals."""
+def extracted_groups(netlist, cell="integrator1", instance="xint1"):
+    """Device-name prefixes of each group for the kit devices placed directly in cell.
+
+    An extracted netlist numbers its devices, so each one is placed by its nets instead: Rin
+    touches an input pin, DAC1 and the trim switches reach their own inner nets, the op-amp
+    holds every other transistor, and the remaining resistors are the lift strips.
+    """
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            body = []
+        elif body is not None and words[:1] == [".ends"]:
+            break
+        elif body is not None and words and words[0][0] in "xX":
+            body.append(words)
+    if body is None:
+        raise NoiseError(f"no subcircuit {cell} in the netlist")
+
+    groups = {}
+    for words in body:
+        model = next((word for word in words[1:] if word in KIT_DEVICES), None)
+        if model is None:
+            continue
+        nets = words[1:words.index(model)]
+        if model == "rppd" and {"INP", "INN"} & set(nets):
+            group = "rin"
+        elif any(net.startswith("xdac1_") for net in nets):
+            group = "dac1"
+        elif any(net.startswith("xc1") for net in nets) or model == "cap_cmim":
+            group = "c1_trim"
+        elif any(net.startswith("xoa_") for net in nets) or model != "rppd":
+            group = "oa1"
+        else:
+            group = "lift"
+        groups.setdefault(group, []).append(f"n.{instance}.{words[0].lower()}.")
+    return tuple((group, tuple(prefixes)) for group, prefixes in groups.items())
+
+
+def contributors(values, extra=()):
+    """Total and each group's input-referred noise in Vrms, from the per-device integrals.
+
+    extra holds (group, prefixes) pairs, for devices whose names the fixed groups miss.
+    """
     if TOTAL not in values:
         raise NoiseError(f"no {TOTAL} in the plot")
     prefix = TOTAL + "_"
@@ -69,7 +118,7 @@ def contributors(values):
 
     squares = dict.fromkeys([group for group, _ in GROUPS] + ["other"], 0.0)
     for device, value in devices.items():
-        group = next((group for group, prefixes in GROUPS if device.startswith(prefixes)), "other")
+        group = next((group for group, prefixes in tuple(extra) + GROUPS if device.startswith(prefixes)), "other")
         squares[group] += value * value
 
     total = values[TOTAL]

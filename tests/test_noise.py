@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -82,3 +83,30 @@ def test_garbled_plot_fails(tmp_path, damage):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         noise.read_integrated(tmp_path / "none.raw")
+
+
+def test_extracted_devices_are_grouped_by_their_nets():
+    netlist = (Path(__file__).parent / "cases" / "integrator1_extracted.spice").read_text()
+    groups = dict(noise.extracted_groups(netlist))
+    assert groups["rin"] == ("n.xint1.x0.", "n.xint1.x10.")
+    assert groups["lift"] == ("n.xint1.x1.", "n.xint1.x2.")
+    assert groups["dac1"] == ("n.xint1.x3.", "n.xint1.x4.")
+    assert groups["oa1"] == ("n.xint1.x5.", "n.xint1.x6.", "n.xint1.x7.")
+    assert groups["c1_trim"] == ("n.xint1.x8.", "n.xint1.x9.")
+
+
+def test_extracted_groups_reach_the_contributors(tmp_path):
+    netlist = (Path(__file__).parent / "cases" / "integrator1_extracted.spice").read_text()
+    values = {"inoise_total": math.sqrt(30e-6 ** 2 + 40e-6 ** 2),
+              "inoise_total_n.xint1.x0.nr1": 30e-6, "inoise_total_n.xint1.x3.nsg13_lv_nmos": 40e-6}
+    _, plain = noise.contributors(values)
+    _, grouped = noise.contributors(values, noise.extracted_groups(netlist))
+    assert plain["other"] == pytest.approx(50e-6)
+    assert grouped["rin"] == pytest.approx(30e-6)
+    assert grouped["dac1"] == pytest.approx(40e-6)
+    assert grouped["other"] == 0
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.extracted_groups(".subckt opamp A B\nX0 A B AVSS rppd l=1u w=1u\n.ends opamp\n")
