@@ -20,29 +20,29 @@ crossing, as they do at the locked corners.
 
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| ugb | MHz | 459.8 | 646 | 573.8 | 447.9 | 434.4 | 674.1 |
-| int1_phase_margin | deg | 56.11 | 56.38 | 52.33 | 59.65 | 56.81 | 54.07 |
-| int1_cm_phase_margin | deg | 63.53 | 71.53 | 66.12 | 68.86 | 54.45 | 74.23 |
+| ugb | MHz | 420.8 | 547.8 | 512.2 | 406.1 | 397.5 | 576.3 |
+| int1_phase_margin | deg | 55.07 | 55.59 | 50.99 | 57.58 | 54.92 | 54.15 |
+| int1_cm_phase_margin | deg | 60.19 | 68.07 | 62.48 | 65.05 | 51.23 | 71.31 |
 
-Status by row, from signoff's own table: First-integrator op-amp unity-gain bandwidth in its integrator load, extracted met on the schematic; First-integrator differential loop phase margin met on the schematic; First-integrator common-mode feedback loop phase margin met on the schematic.
+Status by row, from signoff's own table: First-integrator op-amp unity-gain bandwidth in its integrator load, extracted met; First-integrator differential loop phase margin met; First-integrator common-mode feedback loop phase margin met.
 
 ## int2_loop (second integrator and its op-amp)
 
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| int2_phase_margin | deg | 54.87 | 64.36 | 58.6 | 58.39 | 54.25 | 63.69 |
-| int2_cm_phase_margin | deg | 73.62 | 78.73 | 74.46 | 77.04 | 65.46 | 80.83 |
+| int2_phase_margin | deg | 54.8 | 64.34 | 58.55 | 58.36 | 54.14 | 63.68 |
+| int2_cm_phase_margin | deg | 73.64 | 78.73 | 74.46 | 77.04 | 65.57 | 80.83 |
 
-Status by row, from signoff's own table: Second-integrator differential loop phase margin met on the schematic; Second-integrator common-mode feedback loop phase margin met on the schematic.
+Status by row, from signoff's own table: Second-integrator differential loop phase margin met; Second-integrator common-mode feedback loop phase margin met.
 
 ## noise (first integrator, bias and DAC1 noise)
 
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| noise (temp=85) | uVrms | 62.18 | 68.93 | 65.96 | 65.02 | 62.89 | 68.51 |
-| noise_every_corner | uVrms | 62.18 | 60.53 | 56.59 | 65.02 | 62.89 | 60.72 |
+| noise (temp=85) | uVrms | 63.21 | 69.47 | 66.74 | 65.76 | 63.58 | 69.39 |
+| noise_every_corner | uVrms | 63.21 | 60.66 | 56.88 | 65.76 | 63.58 | 61.08 |
 
-Status by row, from signoff's own table: Input-referred noise over 2.5 MHz at 85 C, DAC at a fixed code, extracted (estimate from .noise) met on the schematic; Input-referred noise at each corner's own temperature, estimate from .noise (information) met on the schematic (stretch).
+Status by row, from signoff's own table: Input-referred noise over 2.5 MHz at 85 C, DAC at a fixed code, extracted (estimate from .noise) met; Input-referred noise at each corner's own temperature, estimate from .noise (information) met (stretch).
 
 ## comparator (quantizer and clock buffer)
 

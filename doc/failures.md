@@ -65,11 +65,26 @@ now 70 mV and the second integrator is scaled by 0.7 (R2 11.86 kohm, 5.6 uA DAC2
 0.74 V, VREFN 0.46 V). The swing is +/-0.22 V at tt (modulator, tt).
 
 ## Transistor run over its CPU budget
-The 160-cycle run takes 17 to 23 minutes of CPU a corner against a 10 minute budget, with every
+The 160-cycle run takes 17 to 32 minutes of CPU a corner against a 10 minute budget, with every
 block at transistor level (seven comparators, two op-amps, 18 DAC cells with dummies, seven retimer
-flip-flops) and a 50 ps step limit. On a 250 ns stretch, a 100 ps limit saved 17 % and no limit
-cost 64 % more, with almost twice the time points. The run is recorded as a benchmark, and its
-reduction is still open.
+flip-flops). The step count is set by the edges of every cycle, and ngspice's own statistics put
+87 % of the time in device evaluation (1309 of 1499 s at a 200 ps limit), so only fewer time
+points help. We tried these on one deck at tt, the first integrator schematic, all on a machine
+running other jobs:
+
+| Variant | CPU, s | tone, dBFS | dwa_errors |
+|---|---|---|---|
+| gear, 50 ps limit (as before) | 1899 | -3.2396 | 0 |
+| gear, 50 ps limit, KLU solver | 1891 | -3.2396 | 0 |
+| trapezoidal, 50 ps limit | 1632 | -3.2460 | 0 |
+| gear, 200 ps limit | 1488 | -3.2501 | 0 |
+| trapezoidal, 200 ps limit | 1277 | -3.2485 | 0 |
+
+Every variant keeps the tone within 0.011 dB and dwa_errors at 0. The bench now runs gear with a
+200 ps limit. The trapezoidal rule saves another 14 %, but the kit's MOS models have stopped with
+"timestep too small" under it before, and a failed corner would void the whole run, so we keep
+gear. The peak swing read from the coarser time points is 6 % lower at tt (0.186 against
+0.197 V for OA1). The run stays over its budget, by about 2.5 times.
 
 ## Probe names swallowed by an ngspice variable
 The first comparator offset deck built its probe names in a loop, as
@@ -86,3 +101,25 @@ With mismatch on, OA1's output common mode moved up to 17.2 mV from VCM (tt, one
 samples) because of the CMFB pair's own offset. That is close to the 20 mV window that the
 nominal benches use. The DAC1 matching bench holds each output to VCM +/- 50 mV, which still
 catches a servo at its limit or a saturated op-amp.
+
+## DAC1 halves 9 % weak
+Splitting each 8u/8u unit source into two 4u/8u halves for the common-centroid row lowered the
+unit current from 14.8 to 13.45 uA at tt and raised the virtual-ground common mode by 34 mV. At
+equal Vgs the kit's model gives a narrow device less current per micron. The halves are now
+4.4u/8u, which puts the unit current within +0.3 % (tt), +1.2 % (ss_hot) and -0.9 % (ff_cold)
+of the single device against the same 7.6u reference.
+
+## Second integrator lost its includes
+The first extracted int1_loop run stopped with "unknown subckt cap_array", because
+integrator2.sp had relied on the includes of integrator1.sp, which the extracted netlist
+replaces. integrator2.sp now includes its own blocks.
+
+## First DRC of the drawn core
+The kit's DRC deck found 22 TM1.b, 2 M2.b and 3 M3.b errors. The cmim PCell insets its
+TopMetal1 plate by -0.04 to 0.42 um depending on size, so plates 1.2 um apart left 1.6 um
+notches. Each capacitor column now has one TopMetal1 rectangle, with the gaps filled up to the
+output band. Two vbpc via pads 0.04 um apart were merged into one Metal3 connection.
+
+## First LVS of the drawn core
+Two opens: the IB connection stopped short of the PMOS mirror's gate wire, and the OUTN strap
+to the CMFB sense resistor had been drawn with zero width. Both were mended in the script.
