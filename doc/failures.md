@@ -77,10 +77,13 @@ running other jobs:
 | gear, 50 ps limit (as before) | 1899 | -3.2396 | 0 |
 | gear, 50 ps limit, KLU solver | 1891 | -3.2396 | 0 |
 | trapezoidal, 50 ps limit | 1632 | -3.2460 | 0 |
+| gear, 100 ps limit | 1808 | -3.2583 | 0 |
 | gear, 200 ps limit | 1488 | -3.2501 | 0 |
 | trapezoidal, 200 ps limit | 1277 | -3.2485 | 0 |
 
-Every variant keeps the tone within 0.011 dB and dwa_errors at 0. The bench now runs gear with a
+Every variant keeps the tone within 0.02 dB and dwa_errors at 0, and the CPU times scatter with
+the machine's load (the 100 ps run took longer than the 200 ps one by more than the step count
+explains). The bench now runs gear with a
 200 ps limit. The trapezoidal rule saves another 14 %, but the kit's MOS models have stopped with
 "timestep too small" under it before, and a failed corner would void the whole run, so we keep
 gear. The peak swing read from the coarser time points is 6 % lower at tt (0.186 against
