@@ -36,7 +36,7 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim pytest signoff test crossed clean
+.PHONY: all sim pytest signoff test crossed mismatch-run clean
 all: cosim
 
 sim: cosim
@@ -52,8 +52,12 @@ test: pytest signoff
 
 # RECORDS OUTSIDE CI
 # Each block's shortest bench at the crossed corners, written to doc/crossed_corners.md
-crossed: cosim
+crossed: cosim layout
 	$(PYTHON) crossed/run.py -j 2
+
+# The whole modulator at tt with the first mismatch sample (seed 1)
+mismatch-run: cosim layout
+	signoff sim offline/mismatch_run.toml modulator --corner tt --samples 1 --out build/mismatch_run
 
 clean:
 	rm -rf build
