@@ -22,11 +22,15 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim pytest signoff test clean
+.PHONY: all sim trim-demo pytest signoff test clean
 all: cosim
 
 sim: cosim
 	signoff sim signoff/imprill.toml modulator --corner tt
+
+# The user's trim procedure on the transistor replica at tt, about 50 CPU minutes
+trim-demo:
+	signoff sim offline/trim_demo.toml trim_demo --corner tt
 
 pytest: cosim
 	$(PYTHON) -m pytest -q

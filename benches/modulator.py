@@ -1,4 +1,4 @@
-"""Transistor modulator run: trim search at 27 C, then 160 cycles from a supply ramp."""
+"""Transistor modulator run: trim search on the replica at 27 C, then 160 cycles from a supply ramp."""
 
 import resource
 import sys
@@ -17,6 +17,8 @@ FIRST_CHECKED = 5          # last edge of the reset synchroniser: the pointer is
 CM_WINDOW = 0.020
 LOGIC_DELAY = 3.2e-9       # therm to sel at the slow corner
 COSIM = deck.ROOT / "build" / "cosim" / "dwa_cosim.so"
+RCOUT_LOW = 0.1            # of DVDD, highest RCOUT while RCEN is low
+IDLE_LIMIT = 1e-6          # replica supply current with RCEN low
 
 
 def trim_bits(code):
@@ -33,7 +35,7 @@ def transient_deck(env, codes):
     sel = " ".join(f"sel{k}" for k in range(7))
     therm = " ".join(f"therm{k}" for k in range(7))
     saved = ["v(xmod.out1p)", "v(xmod.out1n)", "v(xmod.out2p)", "v(xmod.out2n)", "v(dvdd_node)", "v(avdd)",
-             "v(dwa_en)", "v(refp)", "v(refn)", "i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)"]
+             "v(dwa_en)", "v(refp)", "v(refn)", "v(rcout)", "i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)"]
     saved += [f"v(therm{k})" for k in range(7)] + [f"v(xmod.selq{k})" for k in range(7)]
     saved += [f"v(dout{k})" for k in range(3)] + [f"v(sel{k})" for k in range(7)] + ["v(xmod.clkr)"]
     return f"""* imprill modulator, {CYCLES} cycles from a supply ramp
@@ -61,8 +63,13 @@ Vinn inn_src 0 SIN({deck.VCM} {amplitude:.6g} {frequency:.6g} 0 0 180)
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 
+* REPLICA HELD OFF
+Vrcen rcen_src 0 0
+Rrcen rcen_src rcen 1k
+Crcout rcout 0 1p
+
 * DUT
-Xmod avdd 0 dvdd_node 0 inp inn vcm refp refn ibias idac clk {trim1} {trim2}
+Xmod avdd 0 dvdd_node 0 inp inn vcm refp refn ibias idac clk {trim1} {trim2} rcen rcout
 + {sel} {therm} modulator
 
 * DWA LOGIC
@@ -154,7 +161,11 @@ def main():
     if not COSIM.is_file():
         raise deck.SimulationError(f"{COSIM} is missing: run make cosim first")
 
-    codes = trim.search(env)
+    idle = trim.idle_current(env)
+    if not idle < IDLE_LIMIT:
+        raise deck.SimulationError(f"the replica draws {idle * 1e9:.4g} nA with RCEN low")
+    found = trim.search(env)
+    codes = {"integrator1": found.code, "integrator2": found.code}
 
     path = env["dir"] / "modulator.sp"
     path.write_text(transient_deck(env, codes))
@@ -162,13 +173,19 @@ def main():
     deck.run_ngspice(path, env["dir"] / "modulator.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    figures = analyse(rawfile.read_raw(env["dir"] / "modulator.raw"), env)
+    waves = rawfile.read_raw(env["dir"] / "modulator.raw")
+    rcout = np.max(np.abs(waves["v(rcout)"]))
+    if not rcout < RCOUT_LOW * env["dvdd"]:
+        raise deck.SimulationError(f"RCOUT reached {rcout:.3g} V with RCEN low")
+    figures = analyse(waves, env)
     if figures["dwa_errors"] or figures["dout_errors"]:
         raise deck.SimulationError(f"DWA logic disagrees with its reference: {figures['dwa_errors']} selection and "
                                    f"{figures['dout_errors']} DOUT errors")
 
     figures["trim1_code"] = codes["integrator1"]
     figures["trim2_code"] = codes["integrator2"]
+    figures["rcout_max_v"] = rcout
+    figures["replica_idle_na"] = idle * 1e9
     figures["transient_cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

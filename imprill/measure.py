@@ -1,4 +1,4 @@
-"""Figures of a transient modulator run: tone, power, start-up and swing."""
+"""Figures of transient runs: tone, power, start-up, swing, crossings and periods."""
 
 import numpy as np
 
@@ -65,10 +65,7 @@ def average_power(time, voltage_current_pairs, start, stop):
         if voltage.size != time.size or current.size != time.size:
             raise MeasureError("supply vectors differ in length from time")
         total += voltage * current
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    power = np.interp(grid, time, total)
-    return np.trapezoid(power, grid) / (stop - start)
+    return average(time, total, start, stop)
 
 
 def settling_time(time, signals, target, tolerance):
@@ -103,3 +100,44 @@ def peak_deviation(time, signal, reference, start, stop):
     if not np.any(inside):
         raise MeasureError("window holds no point of the record")
     return float(np.max(np.abs(signal[inside] - reference)))
+
+
+def average(time, values, start, stop):
+    """Time average of values over [start, stop]."""
+    time = _time_axis(time)
+    values = _finite_array(values, "values")
+    if values.size != time.size:
+        raise MeasureError("values and time differ in length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging window lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(grid, time, values), grid) / (stop - start)
+
+
+def crossings(time, values, level, edge):
+    """Times at which values pass level on the given edge ("rising" or "falling"), interpolated."""
+    time = _time_axis(time)
+    values = _finite_array(values, "values")
+    if values.size != time.size:
+        raise MeasureError("values and time differ in length")
+    if edge == "rising":
+        found = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    elif edge == "falling":
+        found = np.flatnonzero((values[:-1] >= level) & (values[1:] < level))
+    else:
+        raise MeasureError(f"edge must be rising or falling, not {edge!r}")
+    before, after = values[found], values[found + 1]
+    return time[found] + (level - before) / (after - before) * (time[found + 1] - time[found])
+
+
+def period(time, values, level):
+    """Time between the first two falling crossings of level, which must hold one rising crossing."""
+    falling = crossings(time, values, level, "falling")
+    rising = crossings(time, values, level, "rising")
+    if falling.size < 2:
+        raise MeasureError(f"{falling.size} falling crossings of {level:g}, a period needs two")
+    between = np.count_nonzero((rising > falling[0]) & (rising < falling[1]))
+    if between != 1:
+        raise MeasureError(f"{between} rising crossings between the first two falling ones")
+    return falling[1] - falling[0]

@@ -4,9 +4,10 @@
 .include retimer.sp
 .include clock_buffer.sp
 .include bias.sp
+.include rc_oscillator.sp
 
 .subckt modulator AVDD AVSS DVDD DVSS INP INN VCM VREFP VREFN IBIAS IDAC CLK
-+ TRIM1_0 TRIM1_1 TRIM1_2 TRIM2_0 TRIM2_1 TRIM2_2
++ TRIM1_0 TRIM1_1 TRIM1_2 TRIM2_0 TRIM2_1 TRIM2_2 RCEN RCOUT
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6
 
@@ -30,6 +31,10 @@ Xclock CLK clkc clkr DVDD DVSS clock_buffer
 Xretime SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 clkr
 + selq0 selq1 selq2 selq3 selq4 selq5 selq6 selqb0 selqb1 selqb2 selqb3 selqb4 selqb5 selqb6
 + DVDD DVSS retimer
+
+* RC REPLICA
+* On the TRIM1 pins, so it measures the code that the first integrator uses
+Xreplica RCEN RCOUT TRIM1_0 TRIM1_1 TRIM1_2 AVDD AVSS DVDD DVSS rc_oscillator
 
 * WIRE ESTIMATES
 * The integrator outputs run from the loop filter to the quantizer across the block

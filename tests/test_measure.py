@@ -117,3 +117,76 @@ def test_peak_deviation_both_signs():
     assert measure.peak_deviation(time, signal, 0.6, 0, 1) == pytest.approx(0.3)
     assert measure.peak_deviation(time, 1.2 - signal, 0.6, 0, 1) == pytest.approx(0.3)
     assert measure.peak_deviation(time, signal, 0.6, 0, 0.3) == pytest.approx(0.2)
+
+
+# CROSSINGS AND PERIOD
+def trapezoid_wave(period, high=1.2, edge=0.1, cycles=3, start_high=True, points_per_edge=4):
+    """A wave with straight edges of edge x period, high for the first half of each period."""
+    time, values = [0.0], [high if start_high else 0.0]
+    for cycle in range(cycles):
+        base = cycle * period
+        for at, level in ((0.5 - edge, high), (0.5, 0.0), (1 - edge, 0.0), (1.0, high)):
+            time.append(base + at * period)
+            values.append(level if start_high else high - level)
+    return np.array(time), np.array(values)
+
+
+def test_crossings_known_times_on_each_edge():
+    time, values = trapezoid_wave(1e-6, edge=0.1)
+    falling = measure.crossings(time, values, 0.6, "falling")
+    rising = measure.crossings(time, values, 0.6, "rising")
+    assert falling == pytest.approx([0.45e-6, 1.45e-6, 2.45e-6], rel=1e-9)
+    assert rising == pytest.approx([0.95e-6, 1.95e-6, 2.95e-6], rel=1e-9)
+
+
+def test_crossings_interpolate_between_points():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 0.2, 1.0])
+    assert measure.crossings(time, values, 0.6, "rising") == pytest.approx([1.5])
+    assert measure.crossings(time, values, 0.1, "rising") == pytest.approx([0.5])
+    assert measure.crossings(time, values, 0.6, "falling").size == 0
+
+
+def test_period_known_and_doubled():
+    assert measure.period(*trapezoid_wave(400e-9), 0.6) == pytest.approx(400e-9, rel=1e-9)
+    assert measure.period(*trapezoid_wave(800e-9), 0.6) == pytest.approx(800e-9, rel=1e-9)
+
+
+def test_period_starting_low_skips_to_the_falling_edges():
+    time, values = trapezoid_wave(300e-9, start_high=False)
+    assert measure.period(time, values, 0.6) == pytest.approx(300e-9, rel=1e-9)
+
+
+def test_period_needs_two_falling_edges():
+    time, values = trapezoid_wave(1e-6, cycles=1)
+    with pytest.raises(measure.MeasureError):
+        measure.period(time, values, 0.6)
+
+
+@pytest.mark.parametrize("values", [None, [], [0.0, float("nan"), 1.0, 0.0], "abc"])
+def test_crossings_bad_input(values):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        measure.crossings([0.0, 1.0, 2.0, 3.0], values, 0.5, "rising")
+
+
+def test_crossings_bad_edge_or_length():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5, "up")
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, "rising")
+
+
+# AVERAGE
+def test_average_known_answer():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 2.0, 2.0, 0.0])
+    assert measure.average(time, values, 1.0, 2.0) == pytest.approx(2.0)
+    assert measure.average(time, values, 0.0, 3.0) == pytest.approx(4.0 / 3.0)
+    assert measure.average(time, 2 * values, 0.5, 2.5) == pytest.approx(2 * measure.average(time, values, 0.5, 2.5))
+
+
+def test_average_window_outside_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [1.0, 1.0], 0.8, 0.2)

@@ -102,14 +102,16 @@ with the machine.
 | Pin | Direction | Function |
 |---|---|---|
 | AVDD, AVSS | supply | analog supply, 1.08 to 1.32 V |
-| DVDD, DVSS | supply | retimer, clock buffer, comparator latches and trim levels |
+| DVDD, DVSS | supply | retimer, clock buffer, comparator latches, trim levels and the RCOUT driver |
 | INP, INN | in | differential input, 0.6 V common mode, 0.8 V peak differential full scale |
 | VCM | in | 0.6 V, output common mode of both integrators |
 | VREFP, VREFN | in | 0.74 V and 0.46 V, quantizer ladder (70 mV step, 35 uA) |
 | IBIAS | in | 20 uA into the pin, follows 1/R of an rppd resistor |
 | IDAC | in | 14.3 uA into the pin, follows 1/R of an rppd resistor |
 | CLK | in | 80 MHz; comparators decide on the rising edge, the retimer samples on the falling edge |
-| TRIM1[2:0], TRIM2[2:0] | in | static CMOS trim codes of the two capacitor arrays, code 3 nominal |
+| TRIM1[2:0], TRIM2[2:0] | in | static CMOS trim codes of the two capacitor arrays, code 3 nominal; TRIM1 also sets the replica |
+| RCEN | in | enables the replica RC oscillator for the trim procedure; must be low while converting |
+| RCOUT | out | replica oscillator output, a square wave of about 450 ns at code 3; low while RCEN is low |
 | SEL[6:0] | in | cell selection from the DWA logic |
 | THERM[6:0] | out | thermometer code, held by SR latches for a whole period |
 
@@ -120,10 +122,39 @@ synchroniser.
 ## Trim
 
 Each integrator's capacitor array is 0.83 C fixed plus 1, 2 and 4 units of 0.058 C, so one code
-step moves RC by 5.8 % of nominal and the range covers the kit's RC spread. At 27 C the code whose
-RC lies nearest nominal is chosen (Rin C1 = 28.8 ns, R2 C2 = 17.8 ns). The benches find RC from the
-integrator's AC response at 1 MHz. A user cannot yet measure RC through the IP's pins, and
-`signoff/pending` lists that.
+step moves RC by 5.8 % of nominal and the range covers the kit's RC spread. No integrator node
+reaches a pin, so the code is chosen from a replica RC oscillator (`spice/rc_oscillator.sp`). Its
+resistor is ten copies of Rin in series and its capacitor is a copy of the C1 array on the TRIM1
+pins. One comparator watches the capacitor against 1/3 or 2/3 of AVDD, and an SR latch reverses
+the drive at each threshold. The period is a straight line in the code,
+
+    T(k) = a (Cfix/Cunit + k) + b,   a = 2 ln2 x 10 Rin Cunit,   Cfix/Cunit = 0.83/0.058 = 14.31
+
+where b holds the comparator delay and the fixed capacitance of the timing node. The period does
+not depend on AVDD, and the comparator's offset cancels to first order.
+
+The user's procedure, at 27 C on the operating supply:
+
+1. Assert RCEN with TRIM1 at 0, and count the rising edges of RCOUT over 16384 CLK cycles
+   (204.8 us at 80 MHz). T(0) is the window over the count.
+2. Repeat with TRIM1 at 7 for T(7).
+3. Compute a = (T(7) - T(0)) / 7 and Rin C1(k) = a (14.31 + k) / (20 ln2) for every code.
+4. Set TRIM1 and TRIM2 to the code whose Rin C1 lies nearest 28.8 ns. Both arrays have the same
+   ratio of fixed part to unit, so one code serves both (R2 C2 is then near 17.8 ns).
+5. Take RCEN low. RCOUT is a tone near 2.2 MHz and must never run while the modulator converts.
+
+One count changes T by T^2 over the window, which at typical is 0.9 % of T(7) - T(0) at code 7
+and 0.4 % at code 0. `make trim-demo` runs the procedure once on the transistor replica at tt,
+outside CI.
+
+The testbenches do not count. They time one period at codes 0 and 7, each started from an
+initial condition at the lower threshold with crossings interpolated (8 to 15 CPU seconds a
+search), and fit the same line. The rc_trim bench then measures both integrators' own RC from
+their AC response at 1 MHz, at -40, 27 and 85 C with that code. It also prints the replica's
+Rin C1 beside the first integrator's own RC at 27 C (replica_error_pct). The replica reads 0.2 to
+0.4 % below Rin C1 of the integrator's components at tt, ss and ff, but the integrator's own RC
+reads 2.1 to 2.6 % above its Rin C1, 0.6 % of that from the bench's 50 ohm source. The replica
+rows therefore miss their 1.5 % and stand in `signoff/pending`.
 
 ## Documents
 
