@@ -36,11 +36,15 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim pytest signoff test crossed mismatch-run clean
+.PHONY: all sim trim-demo pytest signoff test crossed mismatch-run clean
 all: cosim
 
 sim: cosim
 	signoff sim signoff/imprill.toml modulator --corner tt
+
+# The user's trim procedure on the transistor replica at tt, about 50 CPU minutes
+trim-demo:
+	signoff sim offline/trim_demo.toml trim_demo --corner tt
 
 pytest: cosim
 	$(PYTHON) -m pytest -q
