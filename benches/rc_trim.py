@@ -27,12 +27,13 @@ def main():
     for code, period in sorted(found.periods.items()):
         print(f"replica_period_code{code}_ns = {period * 1e9:.6g}")
     print(f"replica_slope_ns = {found.slope * 1e9:.6g}")
-    print(f"replica_rc_ns = {found.rc[found.code] * 1e9:.6g}")
+    print(f"replica_rin_c1_ns = {found.rc[found.code] * 1e9:.6g}")
+    print(f"replica_rc_ns = {found.integrator[found.code] * 1e9:.6g}")
     print(f"integrator1_rc_27c_ns = {own * 1e9:.6g}")
-    print(f"replica_error_pct = {trim.replica_error_pct(found.rc[found.code], own):.4g}")
+    print(f"replica_error_pct = {trim.replica_error_pct(found.integrator[found.code], own):.4g}")
 
-    # The replica sees Rin C1 of the components, while the AC figure also holds the 50 ohm
-    # source and the integrator's own loop. Printed for information.
+    # Rin C1 of the components, against the replica and against the AC figure, which also
+    # holds the 50 ohm source and the integrator's own loop. Printed for information.
     resistance, capacitance = trim.components(env, found.code)
     product = resistance * capacitance
     print(f"integrator1_rin_c1_ns = {product * 1e9:.6g}")

@@ -66,7 +66,7 @@ def main():
         print(f"period_code{code}_ns = {periods[code] * 1e9:.6g}")
 
     slope, offset = trim.fit_line(periods)
-    rc = trim.rc_by_code(slope)
+    rc = trim.integrator_rc(trim.rc_by_code(slope))
     code = trim.choose_code(rc)
     window = WINDOW_CYCLES * deck.PERIOD
     low, high = trim.SEARCH_CODES

@@ -120,6 +120,11 @@ SEARCH_CODES = (0, 7)
 SEARCH_TEMP = 27
 ENABLE_RESISTANCE = 1e3
 
+# The first integrator's RC by AC at 1 MHz is its Rin C1 times (1 + noise gain / loop gain),
+# and the benches' 50 ohm source adds 0.6 %. The replica sees neither, so its Rin C1 is scaled
+# by the ratio of the extracted integrator at tt (rc_trim, integrator1_rc_vs_rin_c1_pct = 2.82 %).
+LOOP_FACTOR = 1.028
+
 
 def period_factor(lower=LOWER_THRESHOLD):
     """Period over Rrep Crep for thresholds at lower and 1 - lower of the supply."""
@@ -149,6 +154,13 @@ def rc_by_code(slope, ratio=FIXED_TO_UNIT, factor=None):
     return {code: slope * (ratio + code) / (REPLICA_RATIO * factor) for code in CODES}
 
 
+def integrator_rc(rc, factor=LOOP_FACTOR):
+    """The first integrator's own RC at every code, from the replica's Rin C1."""
+    if not (math.isfinite(factor) and factor > 0):
+        raise waveform.MeasureError(f"loop factor {factor!r} is not positive")
+    return {code: value * factor for code, value in rc.items()}
+
+
 def choose_code(rc, nominal=NOMINAL_RC["integrator1"]):
     """The code whose RC lies nearest nominal; the lower code on a tie."""
     if not rc:
@@ -169,6 +181,7 @@ def components_deck(env, code, temp=SEARCH_TEMP):
     """Rin alone at its DC drop and one C1 array at code, wired as in the first integrator."""
     # Sizes as in spice/integrator1.sp, which must change together with them
     body = [f"* Rin and C1 of the first integrator at code {code}", deck.header_text(env, temp),
+            f".include {deck.SPICE / 'cap_array.sp'}",
             "Vdvdd dvdd 0 {dvdd}", trim_sources(code),
             f"Vrin rin_top 0 {RIN_DROP:g}",
             "XRin rin_top 0 0 rppd w=1u l=30.87u b=0",
@@ -283,7 +296,8 @@ class Search:
     periods: dict
     slope: float
     offset: float
-    rc: dict
+    rc: dict              # Rin C1 by code
+    integrator: dict      # the first integrator's own RC by code
     cpu_s: float
 
 
@@ -301,7 +315,8 @@ def search(env):
         periods[code] = waveform.period(waves["time"], waves["v(rcout)"], env["dvdd"] / 2)
     slope, offset = fit_line(periods)
     rc = rc_by_code(slope)
-    return Search(choose_code(rc), periods, slope, offset, rc, cpu)
+    integrator = integrator_rc(rc)
+    return Search(choose_code(integrator), periods, slope, offset, rc, integrator, cpu)
 
 
 def headroom(env, code=3):

@@ -1,4 +1,4 @@
-* cap_array is not included here: it arrives with the sign-off netlist of integrator1
+.include cap_array.sp
 
 .subckt rc_oscillator RCEN RCOUT TRIM0 TRIM1 TRIM2 AVDD AVSS DVDD DVSS
 

@@ -212,3 +212,22 @@ def test_components_known_answer():
 def test_components_bad_log_fails(text):
     with pytest.raises(deck.SimulationError):
         trim.parse_components(text)
+
+
+def test_integrator_rc_scales_every_code():
+    rc = {0: 20e-9, 7: 30e-9}
+    assert trim.integrator_rc(rc, 1.5) == {0: pytest.approx(30e-9), 7: pytest.approx(45e-9)}
+    assert trim.integrator_rc(rc)[7] == pytest.approx(30e-9 * trim.LOOP_FACTOR)
+
+
+def test_loop_factor_moves_the_choice():
+    # Rin C1 of 27.5 and 29.1 ns puts code 4 nearest 28.8 ns, and 5 % more makes code 3 nearer
+    rc = {3: 27.5e-9, 4: 29.1e-9}
+    assert trim.choose_code(rc) == 4
+    assert trim.choose_code(trim.integrator_rc(rc, 1.05)) == 3
+
+
+@pytest.mark.parametrize("factor", [0, -1.0, float("nan")])
+def test_bad_loop_factor_fails(factor):
+    with pytest.raises(MeasureError):
+        trim.integrator_rc({3: 28.8e-9}, factor)
