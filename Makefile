@@ -59,9 +59,10 @@ test: pytest signoff
 crossed: cosim layout
 	$(PYTHON) crossed/run.py -j 2
 
-# The whole modulator at tt with the first mismatch sample (seed 1)
+# The whole modulator at tt with two fixed-seed mismatch samples (seeds 1 and 2), the fewest
+# that signoff draws
 mismatch-run: cosim layout
-	signoff sim offline/mismatch_run.toml modulator --corner tt --samples 1 --out build/mismatch_run
+	signoff sim offline/mismatch_run.toml modulator --corner tt -j 2 --out build/mismatch_run
 
 clean:
 	rm -rf build
