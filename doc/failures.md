@@ -126,3 +126,14 @@ output band. Two vbpc via pads 0.04 um apart were merged into one Metal3 connect
 ## First LVS of the drawn core
 Two opens: the IB connection stopped short of the PMOS mirror's gate wire, and the OUTN strap
 to the CMFB sense resistor had been drawn with zero width. Both were mended in the script.
+
+## Replica against the integrator's own RC
+The first replica runs read Rin C1 of the first integrator's components within 0.4 %, yet
+missed the 1.5 % row by a wide margin: 2.43 to 2.78 % against the integrator's own RC at 27 C
+(rc_trim at tt, ss and ff, schematic), and 2.56 to 3.01 % over ten mismatch samples at tt. The
+AC figure is Rin C1 times one plus the noise gain over the loop gain at 1 MHz, and the benches'
+50 ohm source adds 0.6 %. The replica has neither. With the first integrator extracted the
+ratio grew to 2.82 % at tt. The trim search now scales the replica's Rin C1 by 1.028, the
+ratio of the extracted integrator at tt, and the user's procedure does the same. The replica
+then reads 0.24 to 0.41 % from the integrator's own RC at tt, ss_hot, ss_cold and ff_cold, and
+at most 0.68 % over five samples at each of those corners (rc_trim, extracted).
