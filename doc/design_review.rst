@@ -112,9 +112,11 @@ Second review
      - The trim procedure asks for the code whose measured RC is nearest nominal, but no pin
        shows RC, so a user with a slow chip cannot find the code.
      - serious
-     - None yet. A replica RC or a forced-selection test mode is needed.
-     - Open: ``trim_measurement`` in ``signoff/pending``. The ``rc_trim`` bench still probes the
-       integrators inside.
+     - A replica RC oscillator on the TRIM1 pins (RCEN, RCOUT). The user counts RCOUT over a
+       CLK window at codes 0 and 7 and sets TRIM1 = TRIM2 to the code nearest nominal (README,
+       Trim).
+     - ``rc_trim`` and the modulator bench choose their code from the oscillator alone (see R10).
+       ``make trim-demo`` runs the user's count on the transistor replica at tt, outside CI.
    * - S3
      - No row limits ``dwa_errors``, so a pointer that never advances passes every row.
      - serious
@@ -152,7 +154,9 @@ the model.
        and any fixed node capacitance.
      - ``rc_trim`` chooses its code from the oscillator at every corner and prints
        ``replica_error_pct`` against the integrator's own RC (row ``replica_error``, 1.5 %).
-       The row ``replica_mismatch`` runs it with 5 fixed-seed samples.
+       The row ``replica_mismatch`` runs it with 5 fixed-seed samples. The replica's Rin C1 is
+       scaled by 1.028, the extracted integrator's own RC over its Rin C1 at tt, which the replica
+       cannot see (``doc/failures.md``).
    * - R11
      - A trim search that steps all eight codes to a settled period costs 4 to 6 CPU minutes and
        runs 36 times in a sign-off run.
@@ -175,5 +179,6 @@ the model.
      - minor
      - The layout labels vgp, vgn and the op-amp's CMFB sense node as non-pin labels in the top
        cell.
-     - The layout fault names the check that must catch it, and the benches that list
-       integrator1 run on the extracted netlist at every corner.
+     - The layout fault ``dac1_bias_on_dummies`` names LVS as its check. ``int1_loop``,
+       ``noise``, ``dac1_match``, ``rc_trim`` and ``modulator`` run on the extracted netlist at
+       every corner, and the noise bench groups the extracted devices by their nets.
