@@ -141,8 +141,9 @@ The user's procedure, at 27 C on the operating supply:
 1. Assert RCEN with TRIM1 at 0, and count the rising edges of RCOUT over 16384 CLK cycles
    (204.8 us at 80 MHz). T(0) is the window over the count.
 2. Repeat with TRIM1 at 7 for T(7).
-3. Compute a = (T(7) - T(0)) / 7 and Rin C1(k) = a (14.31 + k) / (20 ln2) for every code.
-4. Set TRIM1 and TRIM2 to the code whose Rin C1 lies nearest 28.8 ns. Both arrays have the same
+3. Compute a = (T(7) - T(0)) / 7 and the first integrator's RC at every code,
+   RC(k) = 1.028 a (14.31 + k) / (20 ln2).
+4. Set TRIM1 and TRIM2 to the code whose RC lies nearest 28.8 ns. Both arrays have the same
    ratio of fixed part to unit, so one code serves both (R2 C2 is then near 17.8 ns).
 5. Take RCEN low. RCOUT is a tone near 2.2 MHz and must never run while the modulator converts.
 
@@ -150,14 +151,18 @@ One count changes T by T^2 over the window, which at typical is 0.9 % of T(7) - 
 and 0.4 % at code 0. `make trim-demo` runs the procedure once on the transistor replica at tt,
 outside CI.
 
+The factor 1.028 is the drawn first integrator's own RC over its Rin C1 at tt. The replica
+copies Rin and C1, but the integrator's RC at 1 MHz also holds the op-amp's finite loop gain and
+the 50 ohm source of the testbenches (0.6 %). Over the corners the ratio moves by about
++/-0.4 %. A source impedance other than 50 ohm per side moves the integrator's RC by its share of
+Rin (8 kohm).
+
 The testbenches do not count. They time one period at codes 0 and 7, each started from an
-initial condition at the lower threshold with crossings interpolated (8 to 15 CPU seconds a
-search), and fit the same line. The rc_trim bench then measures both integrators' own RC from
-their AC response at 1 MHz, at -40, 27 and 85 C with that code. It also prints the replica's
-Rin C1 beside the first integrator's own RC at 27 C (replica_error_pct). The replica reads 0.2 to
-0.4 % below Rin C1 of the integrator's components at tt, ss and ff, but the integrator's own RC
-reads 2.1 to 2.6 % above its Rin C1, 0.6 % of that from the bench's 50 ohm source. The replica
-rows therefore miss their 1.5 % and stand in `signoff/pending`.
+initial condition at the lower threshold with crossings interpolated (11 to 13 CPU seconds a
+search at tt), and fit the same line. The rc_trim bench then measures both integrators' own RC
+from their AC response at 1 MHz, at -40, 27 and 85 C with that code. It also prints the
+replica's estimate beside the first integrator's own RC at 27 C (replica_error_pct), and the
+components' Rin C1 for comparison.
 
 ## Documents
 
