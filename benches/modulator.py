@@ -69,6 +69,7 @@ Rinn inn_src inn 50
 * REPLICA HELD OFF
 Vrcen rcen_src 0 0
 Rrcen rcen_src rcen 1k
+Crcen rcen 0 1p
 Crcout rcout 0 1p
 
 * DUT

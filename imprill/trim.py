@@ -16,6 +16,11 @@ OP_AMP_BIAS_PIN = {"integrator1": "ib1", "integrator2": "ib2"}
 FREQUENCY = 1e6
 CODES = range(8)
 WINDOW_V = 0.020
+
+# With mismatch drawn, the CMFB's own offset moved an output common mode by up to 20 mV
+# (rc_trim at ff_passives_worst, one of five samples), so the common mode gets a wider window.
+# A servo at its limit or a saturated op-amp still lies far outside it.
+COMMON_WINDOW_V = 0.050
 IDLE_RAMP = 20e-9
 RIN_DROP = 0.3            # input common mode less the virtual ground
 IDLE_STOP = 1e-6
@@ -95,7 +100,7 @@ def parse(text, copies):
         if key not in points or key not in responses:
             raise deck.SimulationError(f"{cell} code {code}: no operating point or response in the log")
         common, differential = points[key]
-        if abs(common - deck.VCM) > WINDOW_V or abs(differential) > 2 * WINDOW_V:
+        if abs(common - deck.VCM) > COMMON_WINDOW_V or abs(differential) > 2 * WINDOW_V:
             raise deck.SimulationError(
                 f"{cell} code {code}: outputs at {common:.3f} V common, {differential * 1e3:.1f} mV differential")
         imaginary = responses[key][1]
@@ -119,6 +124,7 @@ LOWER_THRESHOLD = 1 / 3             # of AVDD, the upper one at 1 - LOWER_THRESH
 SEARCH_CODES = (0, 7)
 SEARCH_TEMP = 27
 ENABLE_RESISTANCE = 1e3
+ENABLE_CAPACITANCE = 1e-12    # pin and wire on RCEN
 
 # The first integrator's RC by AC at 1 MHz is its Rin C1 times (1 + noise gain / loop gain),
 # and the benches' 50 ohm source adds 0.6 %. The replica sees neither, so its Rin C1 is scaled
@@ -269,7 +275,7 @@ def replica_deck(env, codes=SEARCH_CODES, temp=SEARCH_TEMP, name="replica", prob
             deck.header_text(env, temp),
             f".include {deck.SPICE / 'rc_oscillator.sp'}",
             "Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {dvdd}",
-            f"Rrcen dvdd rcen {ENABLE_RESISTANCE:g}",
+            f"Rrcen dvdd rcen {ENABLE_RESISTANCE:g}", f"Crcen rcen 0 {ENABLE_CAPACITANCE:g}",
             trim_sources(codes[0]),
             "Xosc rcen rcout trim0 trim1 trim2 avdd 0 dvdd 0 rc_oscillator",
             "Cload rcout 0 1p",
@@ -339,7 +345,7 @@ def idle_deck(env, stop=IDLE_STOP):
         "* replica oscillator held off", deck.header_text(env),
         f".include {deck.SPICE / 'rc_oscillator.sp'}",
         f"Vavdd avdd 0 PWL(0 0 {IDLE_RAMP:g} {{vdd}})", f"Vdvdd dvdd 0 PWL(0 0 {IDLE_RAMP:g} {{dvdd}})",
-        f"Rrcen 0 rcen {ENABLE_RESISTANCE:g}", trim_sources(3),
+        f"Rrcen 0 rcen {ENABLE_RESISTANCE:g}", f"Crcen rcen 0 {ENABLE_CAPACITANCE:g}", trim_sources(3),
         "Xosc rcen rcout trim0 trim1 trim2 avdd 0 dvdd 0 rc_oscillator", "Cload rcout 0 1p",
         ".control", "set num_threads=1", "save v(rcout) i(vavdd) i(vdvdd)",
         f"tran 0.2n {stop:g} 0 1n", "write replica_idle.raw", ".endc", ".end", ""])

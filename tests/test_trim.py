@@ -32,9 +32,16 @@ def test_parse_gives_rc_back():
 def test_operating_point_outside_window_fails():
     rc = spread("integrator1", 3)
     with pytest.raises(deck.SimulationError):
-        trim.parse(log_for(rc, common=0.65), list(rc))
+        trim.parse(log_for(rc, common=0.66), list(rc))
+    with pytest.raises(deck.SimulationError):
+        trim.parse(log_for(rc, common=0.54), list(rc))
     with pytest.raises(deck.SimulationError):
         trim.parse(log_for(rc, differential=0.1), list(rc))
+
+
+def test_common_mode_offset_of_mismatch_passes():
+    rc = spread("integrator1", 3)
+    assert trim.parse(log_for(rc, common=0.58), list(rc)) == pytest.approx(trim.parse(log_for(rc), list(rc)))
 
 
 def test_non_inverting_response_fails():

@@ -137,3 +137,16 @@ ratio grew to 2.82 % at tt. The trim search now scales the replica's Rin C1 by 1
 ratio of the extracted integrator at tt, and the user's procedure does the same. The replica
 then reads 0.24 to 0.41 % from the integrator's own RC at tt, ss_hot, ss_cold and ff_cold, and
 at most 0.68 % over five samples at each of those corners (rc_trim, extracted).
+
+## Replica search stopped at a crossed corner
+At ff_hot_low (ff, 1.08 V, 85 C) one mismatch sample of the trim search stopped with "timestep
+too small" on node rcen, where the bench drove the RCEN pin through 1 kohm and nothing else. The
+gate capacitance of the enable inverter alone made that node stiff. Every bench now puts 1 pF
+of pin and wire capacitance on RCEN, and the same deck then runs through.
+
+## Common mode of the trim bench under mismatch
+At ff_passives_worst (ff MOS, worst-case rppd and cap_cmim) one mismatch sample left the second
+integrator's output common mode 20 mV from VCM, outside the 20 mV window of the rc_trim bench,
+which then gave no figure. The CMFB's own offset moves the common mode that far. The bench now
+holds the common mode to VCM +/- 50 mV, as the DAC1 matching bench does, and keeps 40 mV on the
+differential output.
