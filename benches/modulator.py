@@ -67,9 +67,7 @@ Rinp inp_src inp 50
 Rinn inn_src inn 50
 
 * REPLICA HELD OFF
-Vrcen rcen_src 0 0
-Rrcen rcen_src rcen 1k
-Crcen rcen 0 1p
+Vrcen rcen 0 0
 Crcout rcout 0 1p
 
 * DUT

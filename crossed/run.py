@@ -26,15 +26,15 @@ def corner_names():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def run(bench, corners, jobs):
-    out = OUT / bench
+def run(bench, corners, jobs, rerun=False):
+    out = OUT / (f"{bench}-rerun-{'-'.join(corners)}" if rerun else bench)
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", ",".join(corners),
                "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
     log = OUT / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    (OUT / f"{bench}.exit").write_text(f"{result.returncode}\n")
+    (OUT / f"{out.name}.exit").write_text(f"{result.returncode}\n")
     return result.returncode
 
 
@@ -45,6 +45,14 @@ def results(bench):
         return None, []
     values = OUT / bench / "spec" / "values.csv"
     rows = list(csv.DictReader(open(values))) if values.is_file() else []
+
+    # A rerun at some corners replaces those corners' figures
+    for folder in sorted(OUT.glob(f"{bench}-rerun-*")):
+        rerun = folder / "spec" / "values.csv"
+        if rerun.is_file():
+            fresh = list(csv.DictReader(open(rerun)))
+            places = {row["where"].split(" ")[0] for row in fresh}
+            rows = [row for row in rows if row["where"].split(" ")[0] not in places] + fresh
     return int(exit_file.read_text()), rows
 
 
@@ -62,13 +70,18 @@ def main():
     parser.add_argument("benches", nargs="*", default=list(BENCHES))
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--table", action="store_true", help="rewrite the table from the last runs only")
+    parser.add_argument("--corner", action="append", help="rerun these corners alone, keeping the others")
     arguments = parser.parse_args()
     corners = corner_names()
 
     sections = []
     failed = []
     for bench in [] if arguments.table else arguments.benches:
-        print(f"{bench}: exit {run(bench, corners, arguments.jobs)}", flush=True)
+        if arguments.corner:
+            print(f"{bench} at {', '.join(arguments.corner)}: exit "
+                  f"{run(bench, arguments.corner, arguments.jobs, rerun=True)}", flush=True)
+        else:
+            print(f"{bench}: exit {run(bench, corners, arguments.jobs)}", flush=True)
 
     for bench in BENCHES:
         code, rows = results(bench)
@@ -81,9 +94,18 @@ def main():
             lines.append("Not run.")
             lines.append("")
         elif code != 0 or not rows:
-            failed.append(bench)
             lines.append(f"The run exited {code} with {len(rows)} figures; its log was {log.relative_to(ROOT)}.")
             lines.append("")
+        reruns = sorted(OUT.glob(f"{bench}-rerun-*.exit"))
+        for rerun in reruns:
+            corner_list = rerun.stem[len(bench) + len("-rerun-"):]
+            table = OUT / rerun.stem / "spec" / "table.md"
+            states = status_of(table.read_text()) if table.is_file() else {}
+            lines.append(f"Rerun at {corner_list} after the fix: exit {rerun.read_text().strip()}, "
+                         + "; ".join(f"{name} {state}" for name, state in states.items()) + ".")
+            lines.append("")
+        if code is not None and code != 0 and not any(rerun.read_text().strip() == "0" for rerun in reruns):
+            failed.append(bench)
         if rows:
             # "where" is the corner, then any fixed setting of the row such as temp=85
             for row in rows:
@@ -126,10 +148,16 @@ Rows with a fixed temperature (noise at 85 C, rc_trim at -40, 27 and 85 C) keep 
 crossing, as they do at the locked corners.
 
 """
-    missed = [f"{bench}: {name} {state}" for bench in BENCHES
-              for name, state in status_of((OUT / bench / "spec" / "table.md").read_text()
-                                           if (OUT / bench / "spec" / "table.md").is_file() else "").items()
-              if not state.startswith("met")]
+    missed = []
+    for bench in BENCHES:
+        table = OUT / bench / "spec" / "table.md"
+        states = status_of(table.read_text()) if table.is_file() else {}
+        mended = {}
+        for folder in OUT.glob(f"{bench}-rerun-*"):
+            if (folder / "spec" / "table.md").is_file():
+                mended.update(status_of((folder / "spec" / "table.md").read_text()))
+        missed += [f"{bench}: {name} {state}" for name, state in states.items()
+                   if not state.startswith("met") and not mended.get(name, "").startswith("met")]
     summary = "## Rows not met\n\n" + ("\n".join(f"- {line}" for line in missed) if missed else "None.") + "\n"
     TABLE.write_text(header + "\n".join(sections) + "\n" + summary)
     if failed:

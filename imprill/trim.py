@@ -123,8 +123,7 @@ FIXED_TO_UNIT = 0.83 / 0.058        # designed Cfix / Cunit of the cap_array
 LOWER_THRESHOLD = 1 / 3             # of AVDD, the upper one at 1 - LOWER_THRESHOLD
 SEARCH_CODES = (0, 7)
 SEARCH_TEMP = 27
-ENABLE_RESISTANCE = 1e3
-ENABLE_CAPACITANCE = 1e-12    # pin and wire on RCEN
+ENABLE_RESISTANCE = 1e3      # RCEN's source in the user's procedure, where it has an edge
 
 # The first integrator's RC by AC at 1 MHz is its Rin C1 times (1 + noise gain / loop gain),
 # and the benches' 50 ohm source adds 0.6 %. The replica sees neither, so its Rin C1 is scaled
@@ -266,6 +265,9 @@ RSHUNT = ".options rshunt=1e11"
 def replica_deck(env, codes=SEARCH_CODES, temp=SEARCH_TEMP, name="replica", probes=()):
     """One replica on the corner's process and supply, one period at each code.
 
+    RCEN is a static level here and is tied to its supply like the trim pins. Driven through a
+    resistor, with or without a capacitor, it stopped some runs with "timestep too small".
+
     Each run starts at the lower threshold with the latch charging, and the period is taken
     between the first two falling edges of RCOUT, after the comparator has met a real ramp.
     """
@@ -275,7 +277,7 @@ def replica_deck(env, codes=SEARCH_CODES, temp=SEARCH_TEMP, name="replica", prob
             deck.header_text(env, temp),
             f".include {deck.SPICE / 'rc_oscillator.sp'}",
             "Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {dvdd}",
-            f"Rrcen dvdd rcen {ENABLE_RESISTANCE:g}", f"Crcen rcen 0 {ENABLE_CAPACITANCE:g}",
+            "Vrcen rcen 0 {dvdd}",
             trim_sources(codes[0]),
             "Xosc rcen rcout trim0 trim1 trim2 avdd 0 dvdd 0 rc_oscillator",
             "Cload rcout 0 1p",
@@ -345,7 +347,7 @@ def idle_deck(env, stop=IDLE_STOP):
         "* replica oscillator held off", deck.header_text(env),
         f".include {deck.SPICE / 'rc_oscillator.sp'}",
         f"Vavdd avdd 0 PWL(0 0 {IDLE_RAMP:g} {{vdd}})", f"Vdvdd dvdd 0 PWL(0 0 {IDLE_RAMP:g} {{dvdd}})",
-        f"Rrcen 0 rcen {ENABLE_RESISTANCE:g}", f"Crcen rcen 0 {ENABLE_CAPACITANCE:g}", trim_sources(3),
+        "Vrcen rcen 0 0", trim_sources(3),
         "Xosc rcen rcout trim0 trim1 trim2 avdd 0 dvdd 0 rc_oscillator", "Cload rcout 0 1p",
         ".control", "set num_threads=1", "save v(rcout) i(vavdd) i(vdvdd)",
         f"tran 0.2n {stop:g} 0 1n", "write replica_idle.raw", ".endc", ".end", ""])

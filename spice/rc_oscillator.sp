@@ -70,14 +70,17 @@ XRload1_minus AVDD first_minus AVSS rppd w=1u l=153u b=0   ; 40 kohm, gain about
 XRload1_plus AVDD first_plus AVSS rppd w=1u l=153u b=0
 
 * second stage, 20 uA
-Xtail2 tail2 vbn AVSS AVSS sg13_lv_nmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u
+* With RCEN low the second and third stages' inputs sit near AVDD, and their long tails still
+* leaked 1.6 uA at Vgs = 0 (ff, 1.08 V, 85 C). A short footer cuts that path.
+Xfoot foot en AVSS AVSS sg13_lv_nmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xtail2 tail2 vbn foot AVSS sg13_lv_nmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 Xin2_plus second_minus first_plus tail2 AVSS sg13_lv_nmos w=10u l=0.25u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 Xin2_minus second_plus first_minus tail2 AVSS sg13_lv_nmos w=10u l=0.25u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 XRload2_minus AVDD second_minus AVSS rppd w=1u l=38u b=0   ; 10 kohm
 XRload2_plus AVDD second_plus AVSS rppd w=1u l=38u b=0
 
 * third stage, 40 uA; third_out is low while the ramp is above vref
-Xtail3 tail3 vbn AVSS AVSS sg13_lv_nmos w=32u l=1u ad=9.28p as=9.28p pd=64.58u ps=64.58u
+Xtail3 tail3 vbn foot AVSS sg13_lv_nmos w=32u l=1u ad=9.28p as=9.28p pd=64.58u ps=64.58u
 Xin3_plus third_out second_plus tail3 AVSS sg13_lv_nmos w=10u l=0.25u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 Xin3_minus third_diode second_minus tail3 AVSS sg13_lv_nmos w=10u l=0.25u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 Xload3_diode third_diode third_diode AVDD AVDD sg13_lv_pmos w=10u l=0.25u ad=2.9p as=2.9p pd=20.58u ps=20.58u

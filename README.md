@@ -24,13 +24,15 @@ command testbenches are Python (`imprill/`, `benches/`).
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the build machine, which this
-project needs but does not contain. `signoff run signoff/imprill.toml` simulates every bench at the
-corners that the locked limits name and holds each figure to the specification. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. While parts of the specification are still
-missing, the verdict is SIGNOFF OPEN, and `signoff/pending` lists every row, cell and fault that
-is not met or not built yet, each with its reason. One planted fault is in place so far
-(`tests/faults/dwa_pointer_stuck.patch`, a DWA pointer that never advances), and signoff checks
-that the logic's co-simulation test catches it.
+project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. While parts of the specification are still missing, the verdict is SIGNOFF OPEN, and
+`signoff/pending` lists every row, cell and fault that is not met or not built yet, each with its
+reason. Two configurations are run:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/imprill.toml` | models | every bench at the locked corners, with the first integrator extracted from its layout and every other block as schematic |
+| `signoff/integrator1.toml` | analog | the drawn first integrator: DRC in the kit's KLayout deck, LVS, capacitance extraction, and the ugb row on the block alone |
 
 | Corner | Process | Supply | Temperature | rppd, cap_cmim |
 |---|---|---|---|---|
@@ -39,51 +41,148 @@ that the logic's co-simulation test catches it.
 | ss_cold | ss | 1.08 V | -40 C | worst case |
 | ff_cold | ff | 1.32 V | -40 C | best case |
 
+Three planted faults are patches that signoff applies to a copy of the project. Each first line
+says that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `dwa_pointer_stuck` | the DWA pointer never advances | the logic's co-simulation test |
+| `miller_one_side` | both Miller capacitors on OUTP, none on OUTN | int2_phase_margin (14 deg at tt) |
+| `dac1_bias_on_dummies` | the DAC1 bias bus drawn across the end dummies, shorting VBD to AVSS | LVS of integrator1 |
+
 ## Results
 
-The figures were made by one `signoff run signoff/imprill.toml` in a clean clone (`.ci/run`).
-Each row names its bench, and "schematic" means first-cut transistors with junction areas and
-estimated wire loads. The rows that the specification asks to be extracted (ugb, noise) are still judged on the
-schematic, because the first integrator is not drawn yet. No figure below comes from a model.
+Unless a row says otherwise, the figures come from one rehearsal of `.ci/run` in a clean clone
+beside a copy of the shared documents, with an empty HOME, at commit 9b01101 (SIGNOFF OPEN, every
+failing item on `signoff/pending`). The machine was running other simulations at the same time.
+"Extracted" means the drawn first integrator with its extracted capacitance and every other
+block as schematic, which is what every bench simulates now. "Schematic" means that the bench
+does not use the first integrator. No figure below comes from a model.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| In-band tone, -3 dBFS at 1.25 MHz (function_tt, function) | -3.5 to -2.5 dBFS at tt, -4 to -2 elsewhere | -3.24 | -2.98 | -3.20 | -3.36 | modulator, schematic |
-| Power | at most 16 mW at tt | 5.14 | 3.77 | 3.68 | 7.02 | modulator, schematic |
-| Start-up from the supply ramp | at most 400 ns | 172 | 229 | 250 | 133 | modulator, schematic |
-| OA1 unity-gain bandwidth in its integrator load (ugb) | at least 200 MHz at ss | 513 | 347 | 527 | 800 | int1_loop, schematic |
-| First integrator phase margin | at least 45 deg | 56.7 | 64.1 | 57.3 | 47.0 | int1_loop, schematic |
-| First integrator CM phase margin | at least 45 deg | 67.9 | 63.9 | 66.0 | 69.7 | int1_loop, schematic |
-| Second integrator phase margin | at least 45 deg | 58.7 | 60.9 | 62.7 | 56.3 | int2_loop, schematic |
-| Second integrator CM phase margin | at least 45 deg | 75.8 | 72.7 | 73.7 | 77.5 | int2_loop, schematic |
-| Input-referred noise, 1 kHz to 2.5 MHz at 85 C | at most 80 uVrms | 65.5 | 69.8 | as ss_hot | 61.2 | noise, schematic, estimate from .noise |
-| The same at the corner's own temperature (information) | | 60.9 | 69.8 | 60.2 | 53.3 | noise, schematic, estimate from .noise |
+| In-band tone, -3 dBFS at 1.25 MHz (function_tt, function) | -3.5 to -2.5 dBFS at tt, -4 to -2 elsewhere | -3.28 | -3.07 | -2.90 | -3.28 | modulator, extracted |
+| Power | at most 16 mW at tt | 5.15 | 3.77 | 3.68 | 7.02 | modulator, extracted |
+| Start-up from the supply ramp | at most 400 ns | 175 | 231 | 253 | 137 | modulator, extracted |
+| OA1 unity-gain bandwidth in its integrator load (ugb) | at least 200 MHz at ss | 461 | 320 | 467 | 689 | int1_loop, extracted |
+| First integrator phase margin | at least 45 deg | 54.7 | 61.6 | 55.7 | 46.8 | int1_loop, extracted |
+| First integrator CM phase margin | at least 45 deg | 64.2 | 60.5 | 62.0 | 66.1 | int1_loop, extracted |
+| Second integrator phase margin | at least 45 deg | 58.7 | 60.8 | 62.6 | 56.3 | int2_loop, extracted |
+| Second integrator CM phase margin | at least 45 deg | 75.8 | 72.7 | 73.7 | 77.5 | int2_loop, extracted |
+| Input-referred noise, 1 kHz to 2.5 MHz at 85 C | at most 80 uVrms | 66.3 | 70.3 | as ss_hot | 62.2 | noise, extracted, estimate from .noise |
+| The same at the corner's own temperature (information) | | 61.4 | 70.3 | 60.4 | 53.7 | noise, extracted, estimate from .noise |
 | Comparator delay, worst of seven | at most 2 ns at ss | 0.64 | 0.99 | 1.06 | 0.46 | comparator, schematic |
-| RC error after trim, worst of -40, 27 and 85 C | at most 7 % | 4.46 | 4.72 | 4.72 | 3.96 | rc_trim, schematic |
+| RC error after trim, worst of -40, 27 and 85 C | at most 7 % | 4.85 | 5.00 | 5.00 | 3.54 | rc_trim, extracted |
+| Replica against the first integrator's own RC (replica_error) | at most 1.5 % | 0.38 | 0.41 | 0.41 | 0.24 | rc_trim, extracted |
+| Worst comparator offset of seven, 5 samples (comparator_offset) | at most 21 mV | 15.4 | 16.1 | 14.9 | 14.9 | comparator_offset, schematic |
+| Worst DAC1 unit-current error of seven, 5 samples (dac1_mismatch) | at most 1.5 % | 0.54 | 0.52 | 0.72 | 0.70 | dac1_match, extracted |
+| Replica error, 5 samples (replica_mismatch) | at most 1.5 % | 0.64 | | | | rc_trim, extracted |
 | Peak SNDR, harmonics, model agreement | | | | | | model not built |
 
-The locked rows name fewer corners for the noise and comparator benches, so two information rows
-of the project's own (stretch rows, which gate nothing) run both benches at every corner too.
+The extracted ugb is the one that `signoff run signoff/integrator1.toml` judges, in the same
+rehearsal, where DRC found no error and LVS matched. Against the schematic with its old wire
+estimates, extraction lowered ugb from 347 to 320 MHz at ss_hot and the first integrator's margin
+from 47.0 to 46.8 deg at ff_cold. The tone at ss_cold moved from -3.20 to -2.90 dBFS.
+
 The modulator bench also prints, at every corner, `dwa_errors` and `dout_errors` (0 in every run
 above, and the bench gives no figure otherwise), the peak single-ended swing of each integrator
-(0.20, 0.25, 0.24 and 0.19 V for OA1, 0.18, 0.26, 0.25 and 0.17 V for OA2, in the corner order of
-the table) and the trim codes it chose at 27 C (3 and 3 at tt, 0 and 0 at both ss corners, 7 and 6
-at ff_cold). int2_loop prints the second integrator's virtual-ground common mode (0.29 to
-0.32 V) and OA2's tail Vds margin (85 mV at ss_cold). The noise bench splits the total by
-contributor; at tt and 85 C these are DAC1 42.4, OA1 33.8, Rin 30.2, second stage 14.9, lift 10.2
-and bias 9.6 uVrms.
+(0.20, 0.22, 0.23 and 0.21 V for OA1, 0.17, 0.27, 0.26 and 0.20 V for OA2, in the corner order of
+the table), the trim code that the replica gave (3 at tt, 0 at both ss corners, 6 at ff_cold),
+the highest RCOUT level (under 5 mV) and the replica's supply current with RCEN low (78, 191, 4
+and 29 nA). The noise bench splits the total by contributor; at tt and 85 C these are DAC1 43.4,
+OA1 34.0, Rin 30.2, second stage 14.9, lift 10.1 and bias 9.9 uVrms (noise, extracted, a
+`signoff sim` run at tt).
 
-The CPU time of the 160-cycle transistor run (`transient_cpu_s`, one ngspice process on one
-core, the trim search not included) is recorded as a benchmark, not as a test. Its budget is
-10 minutes.
+### Whole modulator with mismatch
 
-| Corner | tt | ss_hot | ss_cold | ff_cold |
+`make mismatch-run` runs the 160-cycle modulator at tt with mismatch drawn, the first integrator
+extracted. signoff draws at least two samples, so both are recorded (one `make mismatch-run`,
+at commit 9b01101):
+
+| Sample | Tone, dBFS | dwa_errors | OA1 swing, V | OA2 swing, V | Trim code |
+|---|---|---|---|---|---|
+| 1 | -3.296 | 0 | 0.267 | 0.298 | 2 |
+| 2 | -3.275 | 0 | 0.212 | 0.183 | 3 |
+
+### CPU time
+
+| Bench at tt | CPU | Run |
+|---|---|---|
+| int1_loop, int2_loop | about 15 s each | `signoff sim`, schematic |
+| noise (tt and 85 C) | 47 s for both | `signoff sim`, extracted |
+| comparator | about 190 s | `signoff sim` at a crossed corner |
+| comparator_offset, dac1_match | 6 to 7 s and 2 s a sample | `signoff sim` |
+| rc_trim | about 25 s a run, 11 to 13 s of it the replica search | `signoff sim`, extracted |
+| modulator, 160 cycles | 2198 s (tt), 2134 to 2469 s at the other corners | the rehearsal above |
+
+The 160-cycle run stays over its budget of 10 minutes a corner. With the first integrator
+extracted and the replica on the block it took 2134 to 2469 s of CPU in the rehearsal, on a
+machine running 12 to 15 simulations at once. The step limit is now 200 ps, which saved 22 % on
+the schematic, and `doc/failures.md` lists the variants tried. The rehearsal's spec check took
+52 minutes of wall time on 8 cores with that load, and the faults 46 s.
+
+## Drawn first integrator
+
+The first integrator is drawn by `layout/integrator1.py`, a klayout.db script that places the
+kit's PCells one at a time and wires them with plain rectangles (`make layout`, which writes
+`build/gds/integrator1.gds`). The cell is 184.3 x 149.3 um.
+
+![Drawn first integrator](doc/integrator1_layout.png)
+
+- DAC1 runs along the bottom as a common-centroid row of split halves, D 0 1 2 3 4 5 6 6 5 4 3 2 1
+  0 D, with a dummy half at each end and each switch pair above its half. The halves are
+  separate instances in the schematic too (`spice/dac1.sp`), 4.4u/8u each.
+- Rin and the lift resistors sit in the centre as one row of interleaved strips,
+  D Lp Ln Lp Ln Rp Rn Ln Lp Ln Lp D, with a dummy strip at each end.
+- The two C1 arrays are mirrored on either side, with the trim switches below their units.
+- The op-amp sits above in five rows. The tail and input pair are interdigitated (M1 M2 M2 M1),
+  and so are the fold sinks. The sinks have 13 fingers, split 7 and 6, so their centroids are one
+  finger apart.
+- Every port is a pin on metal in the top cell. vgp, vgn and the op-amp's CMFB sense node
+  (`xoa_ncms`) carry non-pin labels, so the benches can probe them in the extracted netlist and
+  under a layout fault.
+
+The extraction is capacitance only, 1001 fF of wiring in all. The first integrator's schematic
+has no wire estimates, since LVS refuses ideal elements, and the second integrator keeps its
+own (`spice/integrator2.sp`).
+
+## Mismatch
+
+Mismatch is drawn by signoff, which switches the kit's libraries to their mismatch sections and
+gives every sample its own seed (samples 1 to 5 by default). Matched devices are separate
+instances. Three rows of the project's own hold the worst element of each sample to three times
+the sigma budget of its block:
+
+| Row | Bench | Figure | Limit | Corners, samples |
 |---|---|---|---|---|
-| CPU time of the 160-cycle run, s | 1027 | 1034 | 1149 | 1076 |
+| comparator_offset | comparator_offset, schematic | worst of the seven preamp and gain-stage offsets, from a DC sweep with the latches held in reset | 21 mV (sigma 7 mV) | every corner, 5 |
+| dac1_mismatch | dac1_match, extracted | worst of the seven DAC1 unit currents against their mean, from operating points at the integrator's pins | 1.5 % (sigma 0.5 %) | every corner, 5 |
+| replica_mismatch | rc_trim, extracted | the replica's RC against the first integrator's own RC | 1.5 % | tt, 5 |
 
-These come from the same `.ci/run` as the table above. An earlier run of the same circuits on a
-more heavily loaded machine took 1289 to 1388 s. Both are over the 10 minute budget, and the
-entry in `doc/failures.md` says what was tried.
+The comparator offset includes the ladder's mismatch, because each threshold is taken from the
+VREFP and VREFN pins, and excludes the latch. With no mismatch drawn both the offset and the DAC
+figures read 0.000, and two draws differ sample by sample. At tt with the schematic (first
+`signoff sim` runs of the two benches):
+
+| Draw | offset_mv, samples 1 to 5 | dac1_error_pct, samples 1 to 5 |
+|---|---|---|
+| default seeds | 11.96, 12.77, 13.59, 15.44, 8.15 | 0.70, 0.53, 0.25, 0.60, 0.41 |
+| `--seed 2` | 9.82, 8.72, 6.70, 15.26, 5.44 | 0.49, 0.50, 0.25, 0.33, 0.42 |
+
+The 35 offsets at tt have a pooled sigma of 6.2 mV, and the DAC1 unit currents a sigma of about
+0.3 % (0.38 % at ss_cold).
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at six crossings of the ranges: ff at 1.08 V
+and 85 C, ss at 1.32 V and -40 C, tt at 1.08 V and -40 C and at 1.32 V and 85 C, ss MOS with
+best-case rppd and cap_cmim (1.08 V, 85 C), and ff MOS with worst-case ones (1.32 V, -40 C).
+`make crossed` runs them and writes `doc/crossed_corners.md`. Every row that these benches carry
+is met there. The worst figures are a first-integrator phase margin of 51.0 deg (tt_cold_low), a
+CM margin of 51.2 deg (ss_passives_best), ugb 398 MHz (ss_passives_best), noise 68.9 uVrms at
+85 C (ss_cold_high), a comparator delay of 0.99 ns (ss_passives_best) and an RC error of 5.0 %
+(tt_cold_low at 85 C). Two runs of the trim bench failed at first and were mended (a stiff RCEN
+node and the common-mode window under mismatch, both in `doc/failures.md`).
 
 ## Use
 
@@ -91,14 +190,22 @@ Two commands do the set-up on a fresh machine, from the project's root:
 
 - `make sim` builds the co-simulation library and runs the modulator at typical, printing its
   figures.
-- `make test` runs every pytest case and then `signoff run` on each configuration in `signoff/`.
-
-`make layout` draws the first integrator into `build/gds/integrator1.gds` (`make test` does this
-first), and `make plot` renders it to `doc/integrator1_layout.png`.
+- `make test` runs every pytest case, draws the first integrator and then runs `signoff run` on
+  each configuration in `signoff/`.
 
 `.ci/run` installs what these need (Debian's make and g++, numpy and pytest from PyPI), runs
-`make test` and prints `signoff/pending`. ngspice 45, Verilator, Yosys and the IHP SG13G2 kit come
-with the machine.
+`make test` and prints `signoff/pending`. ngspice 45, Verilator, Yosys, KLayout, Magic, netgen
+and the IHP SG13G2 kit come with the machine.
+
+These targets run outside CI and write records:
+
+| Target | What it does | Time |
+|---|---|---|
+| `make layout` | draws `build/gds/integrator1.gds` | seconds |
+| `make plot` | renders the layout to `doc/integrator1_layout.png` | seconds |
+| `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.md` | about an hour on 6 cores |
+| `make mismatch-run` | the 160-cycle modulator at tt with two mismatch samples | about 40 minutes on 2 cores |
+| `make trim-demo` | the user's trim procedure on the transistor replica at tt | about 50 CPU minutes |
 
 ## Pins
 
@@ -168,3 +275,4 @@ components' Rin C1 for comparison.
 
 - `doc/design_review.rst`: the review table of the plan, with the run that covers each finding.
 - `doc/failures.md`: each design failure met, with its cause and fix.
+- `doc/crossed_corners.md`: the crossed-corner runs, written by `make crossed`.

@@ -140,9 +140,18 @@ at most 0.68 % over five samples at each of those corners (rc_trim, extracted).
 
 ## Replica search stopped at a crossed corner
 At ff_hot_low (ff, 1.08 V, 85 C) one mismatch sample of the trim search stopped with "timestep
-too small" on node rcen, where the bench drove the RCEN pin through 1 kohm and nothing else. The
-gate capacitance of the enable inverter alone made that node stiff. Every bench now puts 1 pF
-of pin and wire capacitance on RCEN, and the same deck then runs through.
+too small" on node rcen, where the bench drove the RCEN pin through 1 kohm. A 1 pF capacitor on
+RCEN cured that deck but made the nominal one at tt stop the same way, and 50 ohm stopped three
+runs of 32 at the locked corners. RCEN is a static level in the trim search and in the
+modulator run, so those decks now tie it to its level as they tie the trim pins. Only the
+user's procedure (`make trim-demo`), where RCEN has an edge, drives it through 1 kohm.
+
+## Replica drew 1.8 uA with RCEN low
+At ff_hot_low the modulator bench refused its run, because the replica drew 1842 nA with RCEN
+low against the 1 uA limit. With the oscillator off, the inputs of its second and third stages
+sit near AVDD, and their 1 um tails leaked 0.41 and 1.21 uA at Vgs = 0 (long devices have a low
+threshold in this kit). A 10u/0.13u footer switch on RCEN under both tails cuts the path, and the
+replica then draws 229 nA there.
 
 ## Common mode of the trim bench under mismatch
 At ff_passives_worst (ff MOS, worst-case rppd and cap_cmim) one mismatch sample left the second
