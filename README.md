@@ -73,11 +73,17 @@ does not use the first integrator. No figure below comes from a model.
 | The same at the corner's own temperature (information) | | 61.4 | 70.3 | 60.4 | 53.7 | noise, extracted, estimate from .noise |
 | Comparator delay, worst of seven | at most 2 ns at ss | 0.64 | 0.99 | 1.06 | 0.46 | comparator, schematic |
 | RC error after trim, worst of -40, 27 and 85 C | at most 7 % | 4.85 | 5.00 | 5.00 | 3.54 | rc_trim, extracted |
-| Replica against the first integrator's own RC (replica_error) | at most 1.5 % | 0.38 | 0.41 | 0.41 | 0.24 | rc_trim, extracted |
+| Replica against the first integrator's own RC (replica_error) | at most 1.5 % | 0.41 | 0.46 | 0.46 | 0.26 | rc_trim, extracted, final replica (see below) |
 | Worst comparator offset of seven, 5 samples (comparator_offset) | at most 21 mV | 15.4 | 16.1 | 14.9 | 14.9 | comparator_offset, schematic |
 | Worst DAC1 unit-current error of seven, 5 samples (dac1_mismatch) | at most 1.5 % | 0.54 | 0.52 | 0.72 | 0.70 | dac1_match, extracted |
-| Replica error, 5 samples (replica_mismatch) | at most 1.5 % | 0.64 | | | | rc_trim, extracted |
+| Replica error, 5 samples (replica_mismatch) | at most 1.5 % | 0.67 | 0.76 | 0.76 | 0.50 | rc_trim, extracted, final replica (see below) |
 | Peak SNDR, harmonics, model agreement | | | | | | model not built |
+
+After the rehearsal the replica got a footer switch against leakage with RCEN low, and the
+benches tie RCEN to its level (`doc/failures.md`). The two replica rows above, and the RC error
+row, which did not move, come from one `signoff sim signoff/imprill.toml rc_trim` at the four
+corners on that final circuit. The replica_mismatch row is judged at tt, and the other corners
+were drawn in that run for information.
 
 The extracted ugb is the one that `signoff run signoff/integrator1.toml` judges, in the same
 rehearsal, where DRC found no error and LVS matched. Against the schematic with its old wire
