@@ -176,7 +176,9 @@ figures read 0.000, and two draws differ sample by sample. At tt with the schema
 | `--seed 2` | 9.82, 8.72, 6.70, 15.26, 5.44 | 0.49, 0.50, 0.25, 0.33, 0.42 |
 
 The 35 offsets at tt have a pooled sigma of 6.2 mV, and the DAC1 unit currents a sigma of about
-0.3 % (0.38 % at ss_cold).
+0.3 % (0.38 % at ss_cold). The replica reads 0.41 % from the integrator's own RC at tt without
+mismatch, and 0.48, 0.46, 0.39, 0.67 and 0.23 % over the five samples (rc_trim, extracted, final
+replica). The rows in the results table above come from the rehearsal's own samples.
 
 ## Crossed corners
 
