@@ -125,7 +125,8 @@ The 160-cycle run stays over its budget of 10 minutes a corner. With the first i
 extracted and the replica on the block it took 2134 to 2469 s of CPU in the rehearsal, on a
 machine running 12 to 15 simulations at once. The step limit is now 200 ps, which saved 22 % on
 the schematic, and `doc/failures.md` lists the variants tried. The rehearsal's spec check took
-52 minutes of wall time on 8 cores with that load, and the faults 46 s.
+52 minutes of wall time on 8 cores with that load, the faults 46 s, and the whole `.ci/run`
+54 minutes.
 
 ## Drawn first integrator
 

@@ -87,7 +87,9 @@ explains). The bench now runs gear with a
 200 ps limit. The trapezoidal rule saves another 14 %, but the kit's MOS models have stopped with
 "timestep too small" under it before, and a failed corner would void the whole run, so we keep
 gear. The peak swing read from the coarser time points is 6 % lower at tt (0.186 against
-0.197 V for OA1). The run stays over its budget, by about 2.5 times.
+0.197 V for OA1). With the first integrator extracted (about 700 more capacitors) and the replica
+on the block, the same run took 2134 to 2469 s at the four corners in a rehearsal of `.ci/run` on
+a loaded machine. It stays over its budget, by more than three times.
 
 ## Probe names swallowed by an ngspice variable
 The first comparator offset deck built its probe names in a loop, as
