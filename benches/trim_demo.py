@@ -32,8 +32,9 @@ Vdvdd dvdd 0 {{dvdd}}
 * USER'S CLOCK AND PINS
 Vclk clk_src 0 PULSE(0 {{dvdd}} {period / 2:g} 50p 50p {period / 2 - 50e-12:g} {period:g})
 Rclk clk_src clk 50
-Vrcen rcen_src 0 PWL(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 100e-12:g} {{dvdd}})
-Rrcen rcen_src rcen {trim.ENABLE_RESISTANCE:g}
+* RCEN is driven like the trim pins, with a 100 ps edge and no source resistance. Through
+* 1 kohm this node stopped the run with "timestep too small" 11 us in.
+Vrcen rcen 0 PWL(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 100e-12:g} {{dvdd}})
 {trim.trim_sources(trim.SEARCH_CODES[0])}
 
 Xosc rcen rcout trim0 trim1 trim2 avdd 0 dvdd 0 rc_oscillator

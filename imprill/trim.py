@@ -123,7 +123,6 @@ FIXED_TO_UNIT = 0.83 / 0.058        # designed Cfix / Cunit of the cap_array
 LOWER_THRESHOLD = 1 / 3             # of AVDD, the upper one at 1 - LOWER_THRESHOLD
 SEARCH_CODES = (0, 7)
 SEARCH_TEMP = 27
-ENABLE_RESISTANCE = 1e3      # RCEN's source in the user's procedure, where it has an edge
 
 # The first integrator's RC by AC at 1 MHz is its Rin C1 times (1 + noise gain / loop gain),
 # and the benches' 50 ohm source adds 0.6 %. The replica sees neither, so its Rin C1 is scaled

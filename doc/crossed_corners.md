@@ -61,16 +61,16 @@ Status by row, from signoff's own table: Comparator delay from clock edge to val
 | rc_trim (temp=-40) | % | 3.447 | 1.883 | 2.049 | 1.96 | 3.419 | 1.861 |
 | rc_trim (temp=27) | % | 2.234 | 3.1 | 3.348 | 3.149 | 2.206 | 3.068 |
 | rc_trim (temp=85) | % | 0.4242 | 4.652 | 5.006 | 4.712 | 0.6377 | 4.69 |
-| replica_error (temp=-40) | % | 0.3587 | 0.375 | 0.4203 | 0.3372 | 0.192 | 0.3791 |
-| replica_error (temp=27) | % | 0.3587 | 0.375 | 0.4203 | 0.3372 | 0.192 | 0.3791 |
-| replica_error (temp=85) | % | 0.3587 | 0.375 | 0.4203 | 0.3372 | 0.192 | 0.3791 |
-| replica_mismatch (sample 1) | % | 0.3833 | 0.3888 | 0.5779 | 0.4566 | 0.2386 | 0.3774 |
-| replica_mismatch (sample 2) | % | 0.3446 | 0.3733 | 0.4121 | 0.3368 | 0.1302 | 0.3968 |
-| replica_mismatch (sample 3) | % | 0.2886 | 0.3074 | 0.4454 | 0.2786 | 0.05593 | 0.3461 |
-| replica_mismatch (sample 4) | % | 0.6398 | 0.6306 | 0.6978 | 0.5845 | 0.467 | 0.6389 |
-| replica_mismatch (sample 5) | % | 0.08576 | 0.1474 | 0.1703 | 0.096 | 0.09913 | 0.1637 |
+| replica_error (temp=-40) | % | 0.4328 | 0.3861 | 0.4806 | 0.3487 | 0.2543 | 0.3857 |
+| replica_error (temp=27) | % | 0.4328 | 0.3861 | 0.4806 | 0.3487 | 0.2543 | 0.3857 |
+| replica_error (temp=85) | % | 0.4328 | 0.3861 | 0.4806 | 0.3487 | 0.2543 | 0.3857 |
+| replica_mismatch (sample 1) | % | 0.3354 | 0.3611 | 0.4892 | 0.446 | 0.09301 | 0.3894 |
+| replica_mismatch (sample 2) | % | 0.462 | 0.4222 | 0.5462 | 0.3789 | 0.3192 | 0.418 |
+| replica_mismatch (sample 3) | % | 0.4075 | 0.3492 | 0.4689 | 0.3157 | 0.234 | 0.3646 |
+| replica_mismatch (sample 4) | % | 0.6859 | 0.6524 | 0.7593 | 0.5966 | 0.5382 | 0.6413 |
+| replica_mismatch (sample 5) | % | 0.2451 | 0.202 | 0.3351 | 0.138 | 0.09988 | 0.1856 |
 
-Status by row, from signoff's own table: Integrator RC error over temperature, trim code chosen at 27 C for each process corner, schematic met; RC product from the replica oscillator at codes 0 and 7 against the first integrator's own RC, both at 27 C, schematic met; The same with mismatch drawn in the replica and the first integrator, schematic met.
+Status by row, from signoff's own table: Integrator RC error over temperature, trim code chosen at 27 C for each process corner, schematic met; RC product from the replica oscillator at codes 0 and 7 against the first integrator's own RC, both at 27 C, first integrator extracted met; The same with mismatch drawn in the replica and the first integrator, first integrator extracted met.
 
 ## modulator (whole modulator, retimer, bias start-up and DWA co-simulation)
 

@@ -145,8 +145,9 @@ At ff_hot_low (ff, 1.08 V, 85 C) one mismatch sample of the trim search stopped 
 too small" on node rcen, where the bench drove the RCEN pin through 1 kohm. A 1 pF capacitor on
 RCEN cured that deck but made the nominal one at tt stop the same way, and 50 ohm stopped three
 runs of 32 at the locked corners. RCEN is a static level in the trim search and in the
-modulator run, so those decks now tie it to its level as they tie the trim pins. Only the
-user's procedure (`make trim-demo`), where RCEN has an edge, drives it through 1 kohm.
+modulator run, so those decks now tie it to its level as they tie the trim pins. The user's
+procedure (`make trim-demo`) stopped the same way through 1 kohm, 11 us into its count, and now
+drives RCEN with a 100 ps edge and no source resistance.
 
 ## Replica drew 1.8 uA with RCEN low
 At ff_hot_low the modulator bench refused its run, because the replica drew 1842 nA with RCEN
