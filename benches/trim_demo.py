@@ -41,6 +41,11 @@ Xosc rcen rcout trim0 trim1 trim2 avdd 0 dvdd 0 rc_oscillator
 Cload rcout 0 1p
 {trim.RSHUNT}
 
+* The 200 us count stopped near 10 us with "timestep too small" on the enable nets under gear
+* integration, with RCEN driven through 1 kohm or directly. The trapezoidal rule ran the same
+* deck through its first 14 us.
+.options method=trap
+
 .control
 {chr(10).join(control)}
 .endc

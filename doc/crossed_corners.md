@@ -74,8 +74,12 @@ Status by row, from signoff's own table: Integrator RC error over temperature, t
 
 ## modulator (whole modulator, retimer, bias start-up and DWA co-simulation)
 
-Not run.
+The run exited 1 with 0 figures; its log was build/crossed/modulator.log.
 
 ## Rows not met
 
-None.
+- modulator: Power at typical, transistors not measured
+- modulator: In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, typical not measured
+- modulator: In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, every corner not measured
+- modulator: Time from the supply ramp until both integrators hold their output common mode, transistors not measured
+- modulator: Model in-band tone against the transistors on the same stimulus not measured
