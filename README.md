@@ -265,7 +265,9 @@ The user's procedure, at 27 C on the operating supply:
 
 One count changes T by T^2 over the window, which at typical is 0.9 % of T(7) - T(0) at code 7
 and 0.4 % at code 0. `make trim-demo` runs the procedure once on the transistor replica at tt,
-outside CI.
+outside CI. On the final replica it has not yet run to the end: under gear integration it
+stopped about 10 us into its 205 us count with "timestep too small", and with the trapezoidal
+rule, which it now uses, only its first 14 us were run (`doc/failures.md`).
 
 The factor 1.028 is the drawn first integrator's own RC over its Rin C1 at tt. The replica
 copies Rin and C1, but the integrator's RC at 1 MHz also holds the op-amp's finite loop gain and

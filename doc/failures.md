@@ -162,3 +162,11 @@ integrator's output common mode 20 mV from VCM, outside the 20 mV window of the 
 which then gave no figure. The CMFB's own offset moves the common mode that far. The bench now
 holds the common mode to VCM +/- 50 mV, as the DAC1 matching bench does, and keeps 40 mV on the
 differential output.
+
+## The user's count stopped on the enable nets
+`make trim-demo` counts RCOUT over 16384 CLK cycles at codes 0 and 7, about 205 us each. On the
+replica with its footer it stopped near 10 us with "timestep too small", first on node rcen
+(RCEN through 1 kohm) and then, with RCEN driven directly, on the enable inverter's output. The
+same deck with a larger rshunt or gmin stopped at the same place. The trapezoidal rule ran its
+first 14 us, and the target now uses it. A whole run of the target on the final replica has not
+been made yet.
