@@ -167,6 +167,6 @@ differential output.
 `make trim-demo` counts RCOUT over 16384 CLK cycles at codes 0 and 7, about 205 us each. On the
 replica with its footer it stopped near 10 us with "timestep too small", first on node rcen
 (RCEN through 1 kohm) and then, with RCEN driven directly, on the enable inverter's output. The
-same deck with a larger rshunt or gmin stopped at the same place. The trapezoidal rule ran its
-first 14 us, and the target now uses it. A whole run of the target on the final replica has not
-been made yet.
+same deck with gmin at 1e-10 stopped at the same place, while rshunt at 1 Gohm and the
+trapezoidal rule each ran its first 14 us. The target now uses the trapezoidal rule. A whole run
+of the target on the final replica has not been made yet.
