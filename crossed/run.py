@@ -56,6 +56,25 @@ def results(bench):
     return int(exit_file.read_text()), rows
 
 
+PRINTED = {"modulator": ["tone_dbfs", "power_mw", "startup_ns", "dwa_errors", "dout_errors", "int1_swing_v",
+                         "int2_swing_v", "trim1_code", "replica_idle_na", "transient_cpu_s"]}
+
+
+def printed(bench, corner):
+    """Figures that a command bench printed at a corner, the latest run first."""
+    for folder in sorted(OUT.glob(f"{bench}-rerun-*"), reverse=True) + [OUT / bench]:
+        log = folder / "spec" / bench / corner / "command.log"
+        if log.is_file():
+            figures = {}
+            for line in log.read_text().splitlines():
+                name, _, value = line.partition(" = ")
+                if value:
+                    figures[name.strip()] = value.strip()
+            if figures:
+                return figures
+    return {}
+
+
 def status_of(rows_text):
     statuses = {}
     for line in rows_text.splitlines():
@@ -94,7 +113,7 @@ def main():
             lines.append("Not run.")
             lines.append("")
         elif code != 0 or not rows:
-            lines.append(f"The run exited {code} with {len(rows)} figures; its log was {log.relative_to(ROOT)}.")
+            lines.append(f"The run exited {code}; its log was {log.relative_to(ROOT)}. signoff gives a row no value where any corner of the run failed.")
             lines.append("")
         reruns = sorted(OUT.glob(f"{bench}-rerun-*.exit"))
         for rerun in reruns:
@@ -106,6 +125,15 @@ def main():
             lines.append("")
         if code is not None and code != 0 and not any(rerun.read_text().strip() == "0" for rerun in reruns):
             failed.append(bench)
+        if bench in PRINTED:
+            lines.append("Figures as the bench printed them at each corner (the rows below need every corner):")
+            lines.append("")
+            lines.append("| Figure | " + " | ".join(corners) + " |")
+            lines.append("|---|" + "---|" * len(corners))
+            figures = {corner: printed(bench, corner) for corner in corners}
+            for name in PRINTED[bench]:
+                lines.append(f"| {name} | " + " | ".join(figures[corner].get(name, "no figure") for corner in corners) + " |")
+            lines.append("")
         if rows:
             # "where" is the corner, then any fixed setting of the row such as temp=85
             for row in rows:
@@ -119,7 +147,7 @@ def main():
                 cells = []
                 for corner in corners:
                     value = [row["value"] for row in rows if row["label"] == label and row["corner"] == corner]
-                    cells.append(f"{float(value[0]):.4g}" if value else "not run")
+                    cells.append(f"{float(value[0]):.4g}" if value else "no value")
                 unit = next(row["unit"] for row in rows if row["label"] == label)
                 lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
             lines.append("")

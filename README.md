@@ -190,8 +190,13 @@ best-case rppd and cap_cmim (1.08 V, 85 C), and ff MOS with worst-case ones (1.3
 is met there. The worst figures are a first-integrator phase margin of 51.0 deg (tt_cold_low), a
 CM margin of 51.2 deg (ss_passives_best), ugb 398 MHz (ss_passives_best), noise 68.9 uVrms at
 85 C (ss_cold_high), a comparator delay of 0.99 ns (ss_passives_best) and an RC error of 5.0 %
-(tt_cold_low at 85 C). Two runs of the trim bench failed at first and were mended (a stiff RCEN
-node and the common-mode window under mismatch, both in `doc/failures.md`).
+(tt_cold_low at 85 C). The whole modulator converts at every crossing, with the tone between
+-2.93 and -3.33 dBFS, dwa_errors 0 and start-up within 233 ns. Three failures met there were
+mended, each in `doc/failures.md`: a stiff RCEN node in the trim search, the trim bench's
+common-mode window under mismatch, and the replica's leakage with RCEN low at ff_hot_low, which
+made the modulator bench refuse its run until a footer switch was added (rerun there after the
+fix). The only row that the table lists as not met is the model's agreement, which waits for the
+model.
 
 ## Use
 

@@ -74,12 +74,34 @@ Status by row, from signoff's own table: Integrator RC error over temperature, t
 
 ## modulator (whole modulator, retimer, bias start-up and DWA co-simulation)
 
-The run exited 1 with 0 figures; its log was build/crossed/modulator.log.
+The run exited 1; its log was build/crossed/modulator.log. signoff gives a row no value where any corner of the run failed.
+
+Rerun at ff_hot_low after the fix: exit 1, Power at typical, transistors met; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, typical met; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, every corner met; Time from the supply ramp until both integrators hold their output common mode, transistors met; Model in-band tone against the transistors on the same stimulus not measured.
+
+Figures as the bench printed them at each corner (the rows below need every corner):
+
+| Figure | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
+|---|---|---|---|---|---|---|
+| tone_dbfs | -3.17221 | -2.98734 | -3.05312 | -3.33128 | -2.93219 | -3.21898 |
+| power_mw | 4.94654 | 5.33471 | 4.24763 | 6.04057 | 4.43553 | 5.97646 |
+| startup_ns | 187.779 | 146.583 | 155.115 | 200.201 | 232.775 | 153.214 |
+| dwa_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| dout_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| int1_swing_v | 0.205034 | 0.215976 | 0.191315 | 0.219202 | 0.221992 | 0.243812 |
+| int2_swing_v | 0.184157 | 0.222339 | 0.163856 | 0.20652 | 0.201588 | 0.240562 |
+| trim1_code | 6 | 0 | 3 | 3 | 6 | 0 |
+| replica_idle_na | 229.779 | 4.24906 | 7.87652 | 688.84 | 191.121 | 28.7377 |
+| transient_cpu_s | 1702.86 | 2494.9 | 2113.19 | 1993.87 | 1965.41 | 2120.29 |
+
+| Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
+|---|---|---|---|---|---|---|---|
+| power | mW | 4.947 | no value | no value | no value | no value | no value |
+| function_tt | dBFS | -3.172 | no value | no value | no value | no value | no value |
+| function | dBFS | -3.172 | no value | no value | no value | no value | no value |
+| startup | ns | 187.8 | no value | no value | no value | no value | no value |
+
+Status by row, from signoff's own table: Power at typical, transistors not measured; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, typical not measured; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, every corner not measured; Time from the supply ramp until both integrators hold their output common mode, transistors not measured; Model in-band tone against the transistors on the same stimulus not measured.
 
 ## Rows not met
 
-- modulator: Power at typical, transistors not measured
-- modulator: In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, typical not measured
-- modulator: In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, every corner not measured
-- modulator: Time from the supply ramp until both integrators hold their output common mode, transistors not measured
 - modulator: Model in-band tone against the transistors on the same stimulus not measured
