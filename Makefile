@@ -18,6 +18,25 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 	  || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 
+# REAL-NUMBER MODEL
+# Verilator, because the same model also runs inside the self-checking DWA bench, and a
+# 16384-cycle run takes a tenth of a second.
+MODEL_DIR := build/model
+MODEL_BINARY := $(MODEL_DIR)/model_run
+MODEL_SOURCES := rtl/dwa.sv model/modulator_model.sv model/model_run.sv
+
+.PHONY: model
+model: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(MODEL_SOURCES)
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS \
+	  verilator --binary --timing --timescale 1ps/1ps --top-module model_run \
+	  -Mdir $(MODEL_DIR)/obj -o $(abspath $@) $(MODEL_SOURCES) > $(MODEL_DIR)/verilator.log 2>&1 \
+	  || { cat $(MODEL_DIR)/verilator.log; exit 1; }
+	test -x $@
+
 # LAYOUT
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -36,8 +55,8 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim-demo pytest signoff test crossed mismatch-run clean
-all: cosim
+.PHONY: all sim trim-demo pytest signoff test crossed mismatch-run records clean
+all: cosim model
 
 sim: cosim
 	signoff sim signoff/imprill.toml modulator --corner tt
@@ -46,10 +65,10 @@ sim: cosim
 trim-demo:
 	signoff sim offline/trim_demo.toml trim_demo --corner tt
 
-pytest: cosim
+pytest: cosim model
 	$(PYTHON) -m pytest -q
 
-signoff: cosim layout
+signoff: cosim model layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
@@ -63,6 +82,13 @@ crossed: cosim layout
 # that signoff draws
 mismatch-run: cosim layout
 	signoff sim offline/mismatch_run.toml modulator --corner tt -j 2 --out build/mismatch_run
+
+# Model records at tt and the slow corners, and two mismatch samples at tt, written to
+# doc/model_records.md with its plots
+records: model layout
+	signoff sim signoff/imprill.toml model --corner tt,ss_hot,ss_cold -j 3 --samples 0 --out build/records
+	signoff sim signoff/imprill.toml model --corner tt -j 2 --samples 2 --out build/records_mismatch
+	$(PYTHON) benches/model_records.py build/records build/records_mismatch
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from imprill import deck, dwa, measure, rawfile, trim
+from imprill import characterise, deck, dwa, loop, measure, model, rawfile, trim
 
 CYCLES = 160
 DISCARD = 32
@@ -158,6 +158,17 @@ def analyse(waves, env):
     }
 
 
+def model_tone(parameters, folder):
+    """In-band tone of the model on this bench's own stimulus, over the same 128 decisions."""
+    amplitude = 7 * 10 ** (INPUT_DBFS / 20)
+    stimulus = model.sine_windows(amplitude, TONE_BIN, CYCLES - DISCARD, CYCLES, phase=-np.pi / 2)
+    counts = model.run(parameters, stimulus, reset_cycles=int(RESET_RELEASE / deck.PERIOD), folder=folder)
+
+    # counts[n] is the decision at edge n + 1, and the transistor record holds edges DISCARD ..
+    levels = model.levels(counts[DISCARD - 1:CYCLES - 1])
+    return measure.tone_dbfs(levels, TONE_BIN, 7)
+
+
 def main():
     env = deck.environment()
     if not COSIM.is_file():
@@ -184,6 +195,13 @@ def main():
         raise deck.SimulationError(f"DWA logic disagrees with its reference: {figures['dwa_errors']} selection and "
                                    f"{figures['dout_errors']} DOUT errors")
 
+    # The model at this corner, from its own block simulations
+    found_model = characterise.characterise(env, found)
+    figures["model_tone_dbfs"] = model_tone(found_model.parameters, env["dir"])
+    figures["model_error_db"] = abs(figures["model_tone_dbfs"] - figures["tone_dbfs"])
+    figures["fit_residual_pct"] = found_model.fitted.residual_pct
+    figures["model_cpu_s"] = found_model.pulse_cpu_s + found_model.measured["cpu_s"]["total"]
+
     figures["trim1_code"] = codes["integrator1"]
     figures["trim2_code"] = codes["integrator2"]
     figures["rcout_max_v"] = rcout
@@ -196,6 +214,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (deck.SimulationError, measure.MeasureError, rawfile.RawFileError, ValueError) as error:
+    except (deck.SimulationError, measure.MeasureError, rawfile.RawFileError, model.ModelError, loop.FitError,
+            ValueError, KeyError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,276 @@
+"""Sampled pulse response of the transistor loop filter, and the model coefficients fitted to it."""
+
+import dataclasses
+import math
+import resource
+
+import numpy as np
+
+from imprill import deck, rawfile
+from imprill import measure as waveform
+
+HALF_STEP = 0.035                     # V differential, half the 70 mV quantizer step
+INPUT_UNIT = deck.FULL_SCALE_V / 7    # V differential of one DAC unit at the input
+DAC_STEP = 2.0                        # one cell moved across is 2 DAC units
+BASE_COUNT = 3
+PULSE_CELL = 3                        # the cell added for one window
+PULSE_WINDOW = 2                      # window of the DAC pulse, counted from the first edge
+INPUT_WINDOW = 4                      # window of the input pulse that stops the DAC pulse's ramp
+INPUT_PULSE_UNITS = 2.0               # DAC units, cancelling the DAC pulse's charge
+SAMPLES = 10                          # rising edges read from the DAC pulse on
+SEL_DELAY = 2e-9                      # SEL changes after each rising edge, as THERM does
+EDGE = 50e-12
+INTEGRATOR_VG = 0.30                  # virtual-ground level of both integrators
+MAX_STEP = 50e-12
+DRIFT_LIMIT = 1e-4                    # V, largest move of either integrator before the pulse
+
+
+class FitError(ValueError):
+    pass
+
+
+# TRANSISTOR DECK
+def _sel_levels():
+    """{cell: [level of window 0, 1, ...]} with 1 for a selected cell."""
+    windows = PULSE_WINDOW + SAMPLES + 2
+    levels = {cell: [1 if cell < BASE_COUNT else 0] * windows for cell in range(7)}
+    levels[PULSE_CELL][PULSE_WINDOW] = 1
+    return levels
+
+
+def _pwl(values, high, period=deck.PERIOD):
+    """PWL text of a level per window, each changing SEL_DELAY after its rising edge."""
+    points = [f"0 {values[0] * high:g}"]
+    for window in range(1, len(values)):
+        if values[window] == values[window - 1]:
+            continue
+        edge = window * period + SEL_DELAY
+        points.append(f"{edge:.6g} {values[window - 1] * high:g}")
+        points.append(f"{edge + EDGE:.6g} {values[window] * high:g}")
+    return " ".join(points)
+
+
+def _input_pwl(period=deck.PERIOD):
+    """Differential input pulse over the DAC's nominal window, from the falling edge on."""
+    start = (INPUT_WINDOW + 0.5) * period
+    level = INPUT_PULSE_UNITS * INPUT_UNIT
+    return (f"0 0 {start:.6g} 0 {start + EDGE:.6g} {level:g} {start + period:.6g} {level:g} "
+            f"{start + period + EDGE:.6g} 0")
+
+
+def pulse_deck(env, code):
+    """The loop filter as built, SEL driven from the bench, with the DAC pulse and the input pulse."""
+    period = deck.PERIOD
+    dvdd = env["dvdd"]
+    stop = (PULSE_WINDOW + SAMPLES + 0.6) * period
+    levels = _sel_levels()
+    trims = [f"Vtrim{bit} trim{bit} 0 {dvdd if code >> bit & 1 else 0:g}" for bit in range(3)]
+    sels = []
+    for cell in range(7):
+        sels.append(f"Vsel{cell} sel_src{cell} 0 PWL({_pwl(levels[cell], dvdd)})")
+        sels.append(f"Rsel{cell} sel_src{cell} sel{cell} 2k")
+    selq = " ".join(f"selq{cell}" for cell in range(7))
+    selqb = " ".join(f"selqb{cell}" for cell in range(7))
+    sel = " ".join(f"sel{cell}" for cell in range(7))
+    therm = " ".join(f"therm{cell}" for cell in range(7))
+    trim = "trim0 trim1 trim2"
+
+    # The master latch of each retimer flop holds at the operating point with CLK low. A
+    # nodeset left every flop high, so the masters start from the state that SEL gives them.
+    initial = " ".join(f"v(xretime.xbit{cell}.master)={0 if levels[cell][0] else dvdd:g}" for cell in range(7))
+    saved = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", f"v(selq{PULSE_CELL})", "v(servo)"]
+    return f"""* loop filter pulse response
+{deck.header_text(env)}
+.include {deck.SPICE / 'integrator2.sp'}
+.include {deck.SPICE / 'quantizer.sp'}
+.include {deck.SPICE / 'retimer.sp'}
+.include {deck.SPICE / 'clock_buffer.sp'}
+.include {deck.SPICE / 'bias.sp'}
+
+* SUPPLIES AND REFERENCES
+Vavdd avdd 0 {{vdd}}
+Vdvdd dvdd 0 {{dvdd}}
+Vvcm vcm_src 0 {deck.VCM}
+Rvcm vcm_src vcm 50
+Vrefp refp_src 0 {deck.VREFP}
+Rrefp refp_src refp 50
+Vrefn refn_src 0 {deck.VREFN}
+Rrefn refn_src refn 50
+{deck.bias_sources()}
+{chr(10).join(trims)}
+
+* CLOCK
+Vclk clk_src 0 PULSE(0 {{dvdd}} {period - 25e-12:g} 50p 50p {period / 2 - 50e-12:g} {period:g})
+Rclk clk_src clk 50
+
+* INPUT
+* The servo holds the second integrator's output at zero through the input, which balances
+* the odd DAC cell at the operating point. Its time constant of 1.6 s freezes it in the transient.
+Esense sense 0 out2n out2p 1000
+Rservo sense servo 1g
+Cservo servo 0 1.6
+Vpulse pulse 0 PWL({_input_pwl()})
+Bsrcp srcp 0 V={deck.VCM}+0.5*(V(servo)+V(pulse))
+Bsrcn srcn 0 V={deck.VCM}-0.5*(V(servo)+V(pulse))
+Rsrcp srcp inp 50
+Rsrcn srcn inn 50
+
+* SEL FROM THE BENCH
+* Output drive of a small standard cell
+{chr(10).join(sels)}
+
+* LOOP FILTER
+Xbias ibias idac vbd ib1 ib2 avdd 0 bias
+Xint1 inp inn out1p out1n {selq} {selqb} {trim} vcm vbd ib1 avdd 0 integrator1
+Xint2 out1p out1n out2p out2n {selq} {selqb} {trim} vcm vbd ib2 avdd 0 integrator2
+Xclock clk clkc clkr dvdd 0 clock_buffer
+Xretime {sel} clkr {selq} {selqb} dvdd 0 retimer
+
+* QUANTIZER LOAD
+* Its clock is held low, so the preamps load the second integrator as they do while tracking
+Xquant out2p out2n refp refn 0 {therm} avdd 0 dvdd 0 quantizer
+
+* WIRE ESTIMATES OF THE MODULATOR
+Cwire_out1p out1p 0 30f
+Cwire_out1n out1n 0 30f
+Cwire_out2p out2p 0 60f
+Cwire_out2n out2n 0 60f
+
+.ic {initial}
+.control
+set num_threads=1
+save {' '.join(saved)}
+tran 10p {stop:.6g} 0 {MAX_STEP:g}
+write pulse_response.raw
+.endc
+.end
+"""
+
+
+def _edges(count, period=deck.PERIOD):
+    """Rising edges from t = 0, so that sample n follows window n - 1 by half a period."""
+    return np.arange(count) * period
+
+
+def run(env, code):
+    """Differential responses of both integrators at every rising edge from t = 0, in volts.
+
+    The servo holds both integrators still at the operating point, so the response is taken
+    against the first sample, and the samples before the pulse must not move.
+    """
+    path = env["dir"] / "pulse_response.sp"
+    path.write_text(pulse_deck(env, code))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    deck.run_ngspice(path, path.with_suffix(".log"))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    waves = rawfile.read_raw(env["dir"] / "pulse_response.raw")
+    edges = _edges(PULSE_WINDOW + SAMPLES)
+    responses = []
+    for stage in ("1", "2"):
+        sampled = waveform.sample(waves["time"], waves[f"v(out{stage}p)"] - waves[f"v(out{stage}n)"], edges)
+        drift = np.max(np.abs(sampled[:PULSE_WINDOW + 1] - sampled[0]))
+        if drift > DRIFT_LIMIT:
+            raise deck.SimulationError(f"integrator {stage} moved {drift * 1e3:.3g} mV before the pulse")
+        responses.append(sampled - sampled[0])
+    crossing = waveform.crossings(waves["time"], waves[f"v(selq{PULSE_CELL})"], env["dvdd"] / 2, "rising")
+    if crossing.size != 1:
+        raise deck.SimulationError(f"SELQ{PULSE_CELL} rose {crossing.size} times, once expected")
+    return responses[0], responses[1], float(crossing[0]), cpu
+
+
+# FIT
+@dataclasses.dataclass
+class Loop:
+    b: tuple          # first path numerator
+    e: tuple          # second path numerator
+    p1: float
+    p2: float
+    input_gain: float
+    residual_pct: float
+    response: np.ndarray   # measured quantizer-input response to the DAC pulse, half-steps per DAC unit
+    fitted: np.ndarray
+
+
+def _filter(numerator, poles, drive):
+    """Direct-form response of numerator(z) / prod(1 - p z^-1) to a drive sequence, one period delay."""
+    denominator = np.array([1.0])
+    for pole in poles:
+        denominator = np.convolve(denominator, [1.0, -pole])
+    output = np.zeros(drive.size)
+    for n in range(drive.size):
+        total = sum(numerator[k] * drive[n - 1 - k] for k in range(len(numerator)) if n - 1 - k >= 0)
+        total -= sum(denominator[k] * output[n - k] for k in range(1, denominator.size) if n - k >= 0)
+        output[n] = total
+    return output
+
+
+def drives(length):
+    """DAC and input drives of the pulse run in DAC units, window 0 first."""
+    dac = np.zeros(length)
+    dac[PULSE_WINDOW] = DAC_STEP
+    signal = np.zeros(length)
+    signal[INPUT_WINDOW] = INPUT_PULSE_UNITS
+    return dac, signal
+
+
+def fit(first, second, p1, p2):
+    """Coefficients of the model's two paths from the sampled responses (volts, edges 1 ..).
+
+    The first integrator's response to the DAC pulse and to the input pulse gives the input
+    gain. With the poles fixed from the op-amps' gain, the quantizer-input response is then
+    linear in the five numerator terms.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.size != second.size or first.size < INPUT_WINDOW + 6:
+        raise FitError("responses are too short for the fit")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise FitError("responses hold NaN or infinity")
+
+    length = first.size
+    dac, signal = drives(length)
+    x1 = first / HALF_STEP
+    y = second / HALF_STEP
+
+    # FIRST INTEGRATOR: x1 = G(z) (g u - d), with G = (c1 z^-1 + c2 z^-2) / (1 - p1 z^-1)
+    columns = [_filter([1.0, 0.0], [p1], -dac), _filter([0.0, 1.0], [p1], -dac),
+               _filter([1.0, 0.0], [p1], signal), _filter([0.0, 1.0], [p1], signal)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), x1, rcond=None)
+    dac_gain = solution[0] + solution[1]
+    if abs(dac_gain) < 1e-6:
+        raise FitError("the first integrator shows no response to the DAC pulse")
+    input_gain = (solution[2] + solution[3]) / dac_gain
+    if not 0.5 < input_gain < 2.0:
+        raise FitError(f"input gain {input_gain:.4g} against the DAC is implausible")
+
+    # QUANTIZER INPUT: y = H1 (g u - d) - H2 d
+    drive = input_gain * signal - dac
+    columns = [_filter(np.eye(3)[k], [p1, p2], drive) for k in range(3)]
+    columns += [_filter(-np.eye(2)[k], [p2], dac) for k in range(2)]
+    matrix = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    fitted = matrix @ coefficients
+    residual = 100.0 * np.sqrt(np.mean((fitted - y) ** 2)) / np.max(np.abs(y))
+    b = tuple(float(value) for value in coefficients[:3])
+    e = tuple(float(value) for value in coefficients[3:])
+
+    # Both paths together, half-steps per DAC unit, positive for negative feedback
+    response = pulse_response(b, e, p1, p2)
+    if response[0] <= 0 or np.sum(response) <= 0:
+        raise FitError("the loop filter's response has the wrong sign for negative feedback")
+    return Loop(b, e, p1, p2, float(input_gain), float(residual), y, fitted)
+
+
+def pulse_response(b, e, p1, p2, length=8):
+    """Quantizer-input samples 1 .. length after one DAC unit, both paths."""
+    pulse = np.zeros(length + 1)
+    pulse[0] = 1.0
+    return (_filter(b, [p1, p2], pulse) + _filter(e, [p2], pulse))[1:]
+
+
+def pole(dc_gain, rc, period=deck.PERIOD):
+    """Sampled pole of an active-RC integrator whose op-amp has the given DC gain."""
+    if dc_gain <= 0 or rc <= 0:
+        raise FitError("op-amp gain and RC must be positive")
+    return math.exp(-period / ((1.0 + dc_gain) * rc))
