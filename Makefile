@@ -64,5 +64,10 @@ crossed: cosim layout
 mismatch-run: cosim layout
 	signoff sim offline/mismatch_run.toml modulator --corner tt -j 2 --out build/mismatch_run
 
+# DWA LOGIC THROUGH THE STOCK FLOW
+.PHONY: flow
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build
