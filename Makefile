@@ -90,5 +90,10 @@ records: model layout
 	signoff sim signoff/imprill.toml model --corner tt -j 2 --samples 2 --out build/records_mismatch
 	$(PYTHON) benches/model_records.py build/records build/records_mismatch
 
+# DWA LOGIC THROUGH THE STOCK FLOW
+.PHONY: flow
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build
