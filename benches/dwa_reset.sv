@@ -7,9 +7,9 @@ module dwa_reset;
   localparam int CYCLES = 120;
   localparam int REPORTED = 12;
 
-  // Each trial asserts and releases rst_n at its own phase, as ns after a
-  // rising edge. The phases include both edges themselves and points a
-  // picosecond either side of them.
+  // Each trial releases rst_n at its own phase, in ns after a rising edge,
+  // and asserts it again mid-run at another. The phases include both edges
+  // themselves and points a picosecond either side of them.
   function automatic real phase(input int index);
     case (index % TRIALS)
       0:       phase = 0.0;
