@@ -37,6 +37,24 @@ $(MODEL_BINARY): $(MODEL_SOURCES)
 	  || { cat $(MODEL_DIR)/verilator.log; exit 1; }
 	test -x $@
 
+# DWA BENCH
+# The self-checking testbench around the model, built without the
+# environment's compiler flags like the co-simulation library.
+DWA_BENCH_DIR := build/dwa_bench
+DWA_BENCH := $(DWA_BENCH_DIR)/Vdwa_bench
+DWA_BENCH_SOURCES := benches/dwa_bench.sv model/modulator_model.sv rtl/dwa.sv
+
+.PHONY: dwa-bench
+dwa-bench: $(DWA_BENCH)
+
+$(DWA_BENCH): $(DWA_BENCH_SOURCES)
+	rm -rf $(DWA_BENCH_DIR)
+	mkdir -p $(DWA_BENCH_DIR)
+	env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS \
+	  verilator --binary --timing -j 2 --top-module dwa_bench -Mdir $(DWA_BENCH_DIR) -o Vdwa_bench \
+	  $(DWA_BENCH_SOURCES) > $(DWA_BENCH_DIR)/verilator.log 2>&1 \
+	  || { cat $(DWA_BENCH_DIR)/verilator.log; exit 1; }
+
 # LAYOUT
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -68,7 +86,7 @@ trim-demo:
 pytest: cosim model
 	$(PYTHON) -m pytest -q
 
-signoff: cosim model layout
+signoff: cosim model dwa-bench layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
