@@ -1,0 +1,306 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from imprill import blocks, deck, mismatch
+
+CASES = Path(__file__).resolve().parent / "cases"
+OP_AMP_NAMES = ("out1p_mv", "out1n_mv", "out2p_mv", "out2n_mv", "dc_gain", "gain_100hz", "fa", "beta")
+COMPARATOR_NAMES = ("out_uv", "servo_mv", "gain_low", "f3db", "onoise_total")
+FAILURES = (deck.SimulationError, ValueError)
+
+
+def environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n.param dvdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt integrator1 INP INN\n.ends\n")
+    return {"header": header, "netlist": netlist, "dir": tmp_path, "vdd": 1.2, "dvdd": 1.2,
+            "temp": 27.0, "corner": "tt"}
+
+
+# PRINTED FIGURES
+def test_printed_reads_the_log():
+    values = blocks.printed((CASES / "blocks_op_amp.log").read_text(), OP_AMP_NAMES)
+    assert values["dc_gain"] == pytest.approx(3212.5265151)
+    assert values["fa"] == pytest.approx(6.294213e8)
+    assert values["out2n_mv"] == pytest.approx(-3.264089312)
+
+
+def test_printed_skips_the_meas_lines():
+    # meas writes its own line with padded spaces ahead of the print line
+    values = blocks.printed("fa                  =  1.0e+08\nfa = 2.0e+08\n", ("fa",))
+    assert values == {"fa": 2.0e8}
+
+
+@pytest.mark.parametrize("text", [
+    "dc_gain = 3.2e+03\n",                     # beta missing
+    "dc_gain = 3.2e+03\nbeta = 0.19\nbeta = 0.19\n",
+    "dc_gain = 3.2e+03\nbeta = 1.9e-01x\n",
+    "dc_gain = nan\nbeta = 0.19\n",
+    "dc_gain = inf\nbeta = 0.19\n",
+    "",
+])
+def test_printed_bad_log(text):
+    with pytest.raises(deck.SimulationError):
+        blocks.printed(text, ("dc_gain", "beta"))
+
+
+# OUTPUT WINDOW
+def test_outputs_inside_the_window():
+    blocks.check_outputs([0.049, -0.049, 0.0])
+
+
+@pytest.mark.parametrize("levels", [[0.051, 0.0], [0.0, 0.051], [-0.051, 0.01], [0.01, -0.051],
+                                    [math.nan, 0.0], [0.0, math.nan], []])
+def test_outputs_outside_the_window(levels):
+    with pytest.raises(deck.SimulationError):
+        blocks.check_outputs(levels)
+
+
+# DAC1 UNIT CURRENTS
+def dac1_sweep(currents, order=range(7), out_p=0.001, out_n=-0.001):
+    currents = np.asarray(currents)
+    order = list(order)
+    return {
+        "cell": np.array(order, dtype=float),
+        "difference": np.array([2 * currents[k] - currents.sum() for k in order]),
+        "out_p": np.full(7, out_p),
+        "out_n": np.full(7, out_n),
+    }
+
+
+def test_dac1_currents_known_answer():
+    currents = 14.3e-6 * (1 + 0.001 * np.arange(-3, 4))
+    assert blocks.dac1_currents(dac1_sweep(currents)) == pytest.approx(currents, rel=1e-12)
+
+
+def test_dac1_currents_in_cell_order():
+    currents = 14.3e-6 * (1 + 0.002 * np.array([3, -1, 0, 2, -2, 1, -3]))
+    swept = dac1_sweep(currents, order=[6, 2, 4, 0, 1, 5, 3])
+    assert blocks.dac1_currents(swept) == pytest.approx(currents, rel=1e-12)
+
+
+@pytest.mark.parametrize("out_p, out_n", [(0.06, -0.001), (0.001, -0.06)])
+def test_dac1_output_outside_window_fails(out_p, out_n):
+    with pytest.raises(deck.SimulationError):
+        blocks.dac1_currents(dac1_sweep(np.full(7, 14.3e-6), out_p=out_p, out_n=out_n))
+
+
+def test_dac1_missing_or_wrong_selection_fails():
+    swept = dac1_sweep(np.full(7, 14.3e-6))
+    del swept["difference"]
+    with pytest.raises(mismatch.MismatchError):
+        blocks.dac1_currents(swept)
+    with pytest.raises(mismatch.MismatchError):
+        blocks.dac1_currents(dac1_sweep(np.full(7, 14.3e-6), order=[0, 1, 2, 3, 4, 5, 5]))
+
+
+# COMPARATOR OFFSETS
+def offset_sweep(offsets, span=0.28):
+    swept = np.linspace(-0.26, 0.26, 1041)
+    waves = {"input": swept, "span": np.full(swept.size, span)}
+    for k, offset in enumerate(offsets):
+        waves[f"gain_{k}"] = 3 * np.tanh(5 * (swept - (k - 3) * span / 4 - offset))
+    return waves
+
+
+def test_offsets_known_answer():
+    expected = [0.004, -0.012, 0.0, 0.0071, -0.0003, 0.015, -0.009]
+    assert blocks.offsets(offset_sweep(expected)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_offsets_missing_or_never_crossing_fails():
+    waves = offset_sweep([0.0] * 7)
+    del waves["gain_6"]
+    with pytest.raises(mismatch.MismatchError):
+        blocks.offsets(waves)
+    waves = offset_sweep([0.0] * 7)
+    waves["gain_0"] = np.ones_like(waves["input"])
+    with pytest.raises(mismatch.MismatchError):
+        blocks.offsets(waves)
+
+
+# COMPARATOR NOISE
+def test_comparator_noise_known_answer():
+    values = blocks.printed((CASES / "blocks_comparator_noise.log").read_text(), COMPARATOR_NAMES)
+    assert blocks.comparator_rms(values) == pytest.approx(2.1254518840e-03 / 3.2974730190)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("out_uv", 150.0), ("out_uv", -150.0), ("servo_mv", 60.0), ("servo_mv", -60.0),
+    ("gain_low", 0.5), ("f3db", -1.0), ("onoise_total", 0.0),
+])
+def test_comparator_noise_outside_its_checks(name, value):
+    values = {"out_uv": 0.0, "servo_mv": 0.0, "gain_low": 3.3, "f3db": 2e8, "onoise_total": 2e-3}
+    values[name] = value
+    with pytest.raises(deck.SimulationError):
+        blocks.comparator_rms(values)
+
+
+def test_comparator_noise_missing_total_fails():
+    text = (CASES / "blocks_comparator_noise.log").read_text().replace("onoise_total =", "onoise =")
+    with pytest.raises(deck.SimulationError):
+        blocks.printed(text, COMPARATOR_NAMES)
+
+
+# OP-AMPS
+def test_op_amp_known_answer():
+    values = blocks.printed((CASES / "blocks_op_amp.log").read_text(), OP_AMP_NAMES)
+    assert blocks.op_amp_figures(values) == pytest.approx(
+        {"dc_gain": 3212.5265151, "ugb_hz": 6.294213e8, "beta": 0.1885327})
+
+
+@pytest.mark.parametrize("name, value", [
+    ("gain_100hz", 3000.0), ("dc_gain", 0.5), ("fa", -1.0), ("beta", 1.2), ("beta", 0.0),
+    ("out1p_mv", 60.0), ("out2n_mv", -60.0),
+])
+def test_op_amp_outside_its_checks(name, value):
+    values = blocks.printed((CASES / "blocks_op_amp.log").read_text(), OP_AMP_NAMES)
+    values[name] = value
+    with pytest.raises(deck.SimulationError):
+        blocks.op_amp_figures(values)
+
+
+def test_op_amp_unknown_stage_fails(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.op_amp(environment(tmp_path), "integrator3")
+
+
+# OA2 SWING
+def swing_sweep(negative_edge, positive_edge, gain=3200.0, step=0.02):
+    """A transfer whose incremental gain is gain (1 - (out/edge)^2), so half at edge/sqrt(2)."""
+    output = np.arange(-0.98 * negative_edge, 0.98 * positive_edge, step)
+    edge = np.where(output < 0, negative_edge, positive_edge)
+    drive = edge / gain * np.arctanh(output / edge)
+    return output, drive
+
+
+def test_swing_known_answer_both_sides():
+    output, drive = swing_sweep(1.2, 1.2)
+    negative, positive = blocks.half_gain_swing(output, drive)
+    assert negative == pytest.approx(-1.2 / math.sqrt(2), abs=0.005)
+    assert positive == pytest.approx(1.2 / math.sqrt(2), abs=0.005)
+
+
+@pytest.mark.parametrize("negative_edge, positive_edge", [(1.0, 1.3), (1.3, 1.0)])
+def test_swing_takes_the_nearer_side(negative_edge, positive_edge):
+    output, drive = swing_sweep(negative_edge, positive_edge)
+    waves = {"out": output, "drive": drive, "out_cm": np.zeros_like(output)}
+    assert blocks.swing(waves) == pytest.approx(1.0 / math.sqrt(2), abs=0.005)
+
+
+def test_swing_of_an_inverting_drive():
+    output, drive = swing_sweep(1.1, 1.25)
+    negative, positive = blocks.half_gain_swing(output, -drive)
+    assert (negative, positive) == pytest.approx((-1.1 / math.sqrt(2), 1.25 / math.sqrt(2)), abs=0.005)
+
+
+def test_swing_clamped_beyond_its_edge():
+    # A servo at its limit leaves the output flat past the edge, which lies beyond the half point
+    output, drive = swing_sweep(1.2, 1.2)
+    output = np.concatenate((np.full(5, output[0]), output, np.full(5, output[-1])))
+    drive = np.concatenate((-0.4 + 0.001 * np.arange(5), drive, 0.396 + 0.001 * np.arange(5)))
+    assert blocks.half_gain_swing(output, drive)[1] == pytest.approx(1.2 / math.sqrt(2), abs=0.005)
+
+
+def test_swing_gain_that_never_halves_fails():
+    output = np.linspace(-1.0, 1.0, 101)
+    with pytest.raises(deck.SimulationError):
+        blocks.half_gain_swing(output, output / 3000)
+
+
+@pytest.mark.parametrize("output, drive", [
+    (np.linspace(0.1, 1.0, 50), np.linspace(0.1, 1.0, 50) / 3000),           # never crosses zero
+    (np.linspace(-1.0, 1.0, 4), np.linspace(-1.0, 1.0, 4)),                 # too short
+    (np.linspace(-1.0, 1.0, 50), np.linspace(-1.0, 1.0, 49)),               # unequal
+    (np.array([-1.0, -0.5, 0.0, 0.5, np.nan, 1.0]), np.linspace(-1, 1, 6)),
+    (np.linspace(-1.0, 1.0, 50), np.zeros(50)),                             # drive stuck
+])
+def test_swing_bad_sweep_fails(output, drive):
+    with pytest.raises(deck.SimulationError):
+        blocks.half_gain_swing(output, drive)
+
+
+def test_swing_output_turning_back_fails():
+    output, drive = swing_sweep(1.2, 1.2)
+    turn = int(np.argmin(np.abs(output - 0.5)))
+    output[turn] = output[turn - 3]
+    with pytest.raises(deck.SimulationError):
+        blocks.half_gain_swing(output, drive)
+
+
+def test_swing_common_mode_and_missing_vectors():
+    output, drive = swing_sweep(1.2, 1.2)
+    common = np.zeros_like(output)
+    common[output.size // 2] = 0.06
+    with pytest.raises(deck.SimulationError):
+        blocks.swing({"out": output, "drive": drive, "out_cm": common})
+    with pytest.raises(deck.SimulationError):
+        blocks.swing({"out": output, "out_cm": common})
+
+
+# DECKS
+def test_bench_deck_takes_the_header_and_absolute_includes(tmp_path):
+    env = environment(tmp_path)
+    text = blocks.bench_deck(env, "comparator_offset")
+    lines = text.splitlines()
+    assert lines[0] == "Quantizer comparator offset testbench"
+    assert lines[1] == "* tt"
+    assert f".include {env['netlist']}" in lines
+    assert f".include {deck.SPICE / 'quantizer.sp'}" in lines
+    assert "$ROOT" not in text
+    assert "dc vdiff -0.26 0.26 0.5m" in lines
+
+
+def test_bench_deck_with_its_own_control(tmp_path):
+    text = blocks.bench_deck(environment(tmp_path), "noise", ["set num_threads=1", "op"], options="klu")
+    assert f".include {deck.SPICE / 'integrator2.sp'}" in text
+    assert "write noise_totals.raw all" not in text
+    assert text.endswith(".options klu\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("build", [
+    lambda env: blocks.bench_deck(env, "dac1_match"),
+    lambda env: blocks.bench_deck(env, "comparator_offset"),
+    blocks.comparator_noise_deck,
+    blocks.input_noise_deck,
+    lambda env: blocks.op_amp_deck(env, "integrator1"),
+    lambda env: blocks.op_amp_deck(env, "integrator2"),
+    blocks.swing_deck,
+])
+def test_every_deck_runs_one_thread(tmp_path, build):
+    text = build(environment(tmp_path))
+    assert text.count("set num_threads=1") == 1
+    assert text.rstrip().endswith(".end")
+
+
+def test_noise_decks_keep_the_default_solver(tmp_path):
+    env = environment(tmp_path)
+    for text in (blocks.comparator_noise_deck(env), blocks.input_noise_deck(env)):
+        assert "klu" not in text.lower()
+
+
+# ALL BLOCKS
+def test_measure_all_adds_up_cpu(tmp_path, monkeypatch):
+    figures = {"dac1_unit_currents": [14.3e-6] * 7, "comparator_offsets": [0.0] * 7,
+               "comparator_noise": 6e-4, "input_noise": 6e-5, "oa2_swing": 0.89}
+    for name, value in figures.items():
+        monkeypatch.setattr(blocks, name, lambda env, value=value: value)
+    monkeypatch.setattr(blocks, "op_amp", lambda env, stage: {"stage": stage})
+    result = blocks.measure_all(environment(tmp_path))
+    assert result["integrator2"] == {"stage": "integrator2"}
+    assert result["oa2_swing"] == 0.89
+    cpu = result.pop("cpu_s")
+    assert set(cpu) == set(result) | {"total"}
+    assert cpu["total"] == pytest.approx(sum(value for name, value in cpu.items() if name != "total"))
+
+
+def test_measure_all_passes_a_failure_on(tmp_path, monkeypatch):
+    def failing(env):
+        raise deck.SimulationError("ngspice failed")
+    monkeypatch.setattr(blocks, "dac1_unit_currents", failing)
+    with pytest.raises(FAILURES):
+        blocks.measure_all(environment(tmp_path))
