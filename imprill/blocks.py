@@ -42,7 +42,7 @@ STAGES = {
 
 
 # DECKS AND LOGS
-def bench_deck(env, name, control=None, options=None):
+def bench_deck(env, name, control=None):
     """A deck bench of the project with the corner's header under its title line.
 
     Its includes are made absolute, because the deck runs in the run's own folder. With
@@ -58,8 +58,6 @@ def bench_deck(env, name, control=None, options=None):
             path = words[1].replace("$ROOT", str(deck.ROOT))
             line = f".include {Path(deck.ROOT, path)}"
         body.append(line)
-    if options is not None:
-        body.append(f".options {options}")
     if control is not None:
         body += [".control", *control, ".endc", ".end"]
     return "\n".join(body) + "\n"
@@ -276,9 +274,9 @@ def op_amp_deck(env, stage):
         "let amag = mag(gain)", "let bmag = mag(beta_f)",
         "meas ac fa when amag=1 fall=last", "meas ac beta find bmag at=fa",
         "let dc_gain = amag[0]", "let gain_100hz = amag[40]", "print dc_gain gain_100hz fa beta"]
-    # KLU cuts the three operating points of the first integrator's deck by about 30 %. It
-    # warns of a singular matrix before gmin stepping, and the figures agree with Sparse to 1e-7.
-    return bench_deck(env, probes["bench"], control, options="klu")
+    # Sparse, not KLU: with KLU the second integrator's gain above 500 MHz came out wrong at
+    # ss_cold (ugb 1022 MHz against the bench's 657 MHz), after a singular-matrix warning.
+    return bench_deck(env, probes["bench"], control)
 
 
 def op_amp_figures(values):

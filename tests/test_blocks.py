@@ -256,10 +256,10 @@ def test_bench_deck_takes_the_header_and_absolute_includes(tmp_path):
 
 
 def test_bench_deck_with_its_own_control(tmp_path):
-    text = blocks.bench_deck(environment(tmp_path), "noise", ["set num_threads=1", "op"], options="klu")
+    text = blocks.bench_deck(environment(tmp_path), "noise", ["set num_threads=1", "op"])
     assert f".include {deck.SPICE / 'integrator2.sp'}" in text
     assert "write noise_totals.raw all" not in text
-    assert text.endswith(".options klu\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    assert text.endswith("CQN   o2n 0 150f\n\n.control\nset num_threads=1\nop\n.endc\n.end\n")
 
 
 @pytest.mark.parametrize("build", [
@@ -277,10 +277,14 @@ def test_every_deck_runs_one_thread(tmp_path, build):
     assert text.rstrip().endswith(".end")
 
 
-def test_noise_decks_keep_the_default_solver(tmp_path):
-    env = environment(tmp_path)
-    for text in (blocks.comparator_noise_deck(env), blocks.input_noise_deck(env)):
-        assert "klu" not in text.lower()
+@pytest.mark.parametrize("build", [
+    blocks.comparator_noise_deck,
+    blocks.input_noise_deck,
+    lambda env: blocks.op_amp_deck(env, "integrator1"),
+    lambda env: blocks.op_amp_deck(env, "integrator2"),
+])
+def test_small_signal_decks_keep_the_default_solver(tmp_path, build):
+    assert "klu" not in build(environment(tmp_path)).lower()
 
 
 # ALL BLOCKS
