@@ -73,7 +73,7 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim-demo pytest signoff test crossed mismatch-run records clean
+.PHONY: all sim trim-demo pytest signoff test crossed mismatch-run records power clean
 all: cosim model
 
 sim: cosim
@@ -112,6 +112,10 @@ records: model layout
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# Supply power of each block at the four corners
+power: layout
+	signoff sim offline/power_split.toml power_split -j 4 --out build/power_split
 
 clean:
 	rm -rf build

@@ -15,8 +15,10 @@ DAC_STEP = 2.0                        # one cell moved across is 2 DAC units
 BASE_COUNT = 3
 PULSE_CELL = 3                        # the cell added for one window
 PULSE_WINDOW = 2                      # window of the DAC pulse, counted from the first edge
-INPUT_WINDOW = 4                      # window of the input pulse that stops the DAC pulse's ramp
-INPUT_PULSE_UNITS = 2.0               # DAC units, cancelling the DAC pulse's charge
+# Two input pulses of one DAC unit stop the DAC pulse's ramp. One pulse of two units in
+# window 4 left the first and second paths nearly indistinguishable (condition number 1e4
+# against 75), which gave a false ramp slope of 1.33 at ss_hot.
+INPUT_PULSES = ((3, 1.0), (5, 1.0))   # (window, DAC units)
 SAMPLES = 10                          # rising edges read from the DAC pulse on
 SEL_DELAY = 2e-9                      # SEL changes after each rising edge, as THERM does
 EDGE = 50e-12
@@ -51,11 +53,14 @@ def _pwl(values, high, period=deck.PERIOD):
 
 
 def _input_pwl(period=deck.PERIOD):
-    """Differential input pulse over the DAC's nominal window, from the falling edge on."""
-    start = (INPUT_WINDOW + 0.5) * period
-    level = INPUT_PULSE_UNITS * INPUT_UNIT
-    return (f"0 0 {start:.6g} 0 {start + EDGE:.6g} {level:g} {start + period:.6g} {level:g} "
-            f"{start + period + EDGE:.6g} 0")
+    """Differential input pulses over the DAC's nominal windows, each from its falling edge on."""
+    points = ["0 0"]
+    for window, units in INPUT_PULSES:
+        start = (window + 0.5) * period
+        level = units * INPUT_UNIT
+        points.append(f"{start:.6g} 0 {start + EDGE:.6g} {level:g} {start + period:.6g} {level:g} "
+                      f"{start + period + EDGE:.6g} 0")
+    return " ".join(points)
 
 
 def pulse_deck(env, code):
@@ -212,7 +217,8 @@ def drives(length):
     dac = np.zeros(length)
     dac[PULSE_WINDOW] = DAC_STEP
     signal = np.zeros(length)
-    signal[INPUT_WINDOW] = INPUT_PULSE_UNITS
+    for window, units in INPUT_PULSES:
+        signal[window] = units
     return dac, signal
 
 
@@ -225,7 +231,7 @@ def fit(first, second, p1, p2):
     """
     first = np.asarray(first, dtype=float)
     second = np.asarray(second, dtype=float)
-    if first.size != second.size or first.size < INPUT_WINDOW + 6:
+    if first.size != second.size or first.size < max(window for window, _ in INPUT_PULSES) + 5:
         raise FitError("responses are too short for the fit")
     if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
         raise FitError("responses hold NaN or infinity")

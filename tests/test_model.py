@@ -151,3 +151,14 @@ def test_pole_from_gain():
     assert loop.pole(2000.0, 28.8e-9) > loop.pole(1000.0, 28.8e-9)
     with pytest.raises(loop.FitError):
         loop.pole(-5.0, 28.8e-9)
+
+
+def test_fit_holds_against_simulator_noise():
+    # 0.1 mV of scatter on every sample, about what reltol 1e-3 leaves
+    first, second = synthetic(SAMPLED.b, SAMPLED.e, 1.012, 0.9996, 0.9993)
+    scatter = np.random.default_rng(3).normal(0.0, 1e-4, size=(2, first.size))
+    fitted = loop.fit(first + scatter[0], second + scatter[1], 0.9996, 0.9993)
+    slope = sum(fitted.b)
+    assert slope == pytest.approx(sum(SAMPLED.b), abs=0.03)
+    assert loop.pulse_response(fitted.b, fitted.e, 0.9996, 0.9993, 4) == pytest.approx(
+        loop.pulse_response(SAMPLED.b, SAMPLED.e, 0.9996, 0.9993, 4), abs=0.05)
