@@ -97,7 +97,7 @@ def main():
     total = 0.0
     for block, node in BLOCKS.items():
         supply = env["dvdd"] if node.startswith("dvdd") else env["vdd"]
-        power = -supply * measure.average(waves["time"], waves[f"i(v{node})"], start, stop)
+        power = -supply * measure.average(waves["time"], waves[f"i(v{node})"], start, stop) + 0.0
         total += power
         print(f"{block}_mw = {power * 1e3:.4g}")
 

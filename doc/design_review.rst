@@ -65,7 +65,9 @@ First review
        the loop gave +/-0.4 V between samples, past a class-A output at 1.08 V. The quantizer
        step dropped to 70 mV and the second integrator was scaled by 0.7 again (R2 11.86 kohm,
        5.6 uA DAC2 cells), which gave +/-0.22 V.
-     - ``modulator`` prints ``int1_swing_v`` and ``int2_swing_v`` at every corner.
+     - ``modulator`` prints ``int1_swing_v`` and ``int2_swing_v`` at every corner. The model
+       bench measures OA2's swing at its own corner and sample, and the model clips OA2's output
+       there.
    * - R7
      - With seven cells a fixed DAC code leaves a net current, so the noise and loop benches have
        no operating point.
@@ -80,13 +82,15 @@ First review
      - The clock's duty error eats 0.25 ns of the half-period logic window.
      - minor
      - The logic is designed for 3.2 ns at the slow corner with a 5 % derate.
-     - Open: the OpenROAD flow of the DWA logic is not built yet. The co-simulation gives the
-       logic a 3.2 ns output delay.
+     - ``dwa_flow``: setup and hold slack at the slow and fast Liberty corners with the 5 % derate.
+       THERM to SEL takes 3.30 ns at the slow corner against the 3.7 ns window. The
+       co-simulation gives the logic a 3.2 ns output delay.
    * - R9
      - A third of the 2/s term comes through Rz, and DAC2 must be wired against DAC1.
      - minor
      - Integrator2 steers DAC2 into the opposite virtual ground.
-     - ``modulator`` ``function`` rows. The model's agreement row is open until the model exists.
+     - ``modulator`` ``function`` rows, and ``model_agreement``: the model runs on the modulator
+       bench's own stimulus with its loop fitted to the transistor pulse response at that corner.
 
 Second review
 -------------
@@ -107,7 +111,9 @@ Second review
      - serious
      - The model must derive its loop coefficients at each corner from the sampled response of
        the transistor loop to one DAC pulse, real delays included.
-     - Open: the model is not built yet; the rule stands with its entry in ``signoff/pending``.
+     - The model bench fits its loop to the pulse response of the transistor loop filter at its
+       own corner and sample. The planted fault ``rz_doubled`` draws both Rz at twice their
+       length and fails the ``sndr`` row.
    * - S2
      - The trim procedure asks for the code whose measured RC is nearest nominal, but no pin
        shows RC, so a user with a slow chip cannot find the code.
@@ -172,7 +178,9 @@ the model.
      - minor
      - The model is compared with a plain simulation of the same sampled coefficients, and with the
        ideal loop only when given the ideal coefficients.
-     - Open: the model is not built yet (``model`` in ``signoff/pending``).
+     - ``tests/test_model.py``: the model against a plain direct-form loop with a sampled
+       coefficient set, and against the textbook loop with the ideal coefficients, within 0.05 dB
+       of SNDR and tone.
    * - R13
      - Under a layout fault only nets labelled in the top cell can be probed, so a planted slip
        would void ``int1_loop`` and ``noise`` instead of failing a row.

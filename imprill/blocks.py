@@ -19,7 +19,6 @@ WINDOW_V = 0.050
 
 NOISE_BAND = (1e3, 2.5e6)
 COMPARATOR = 3                  # threshold at zero differential
-SERVO_LIMIT_V = 0.4             # swing deck, input differential
 
 STAGES = {
     "integrator1": {
@@ -300,18 +299,16 @@ def op_amp(env, stage):
 
 # OA2 OUTPUT SWING
 def swing_deck(env):
-    """The second integrator alone at DC, its differential output set by a servo on its inputs.
+    """OA2 in a closed loop of gain -4 from kit rppd resistors, its input swept through the range.
 
-    The C2 arrays carry no DC current, so OA2 runs open loop, and its gain is read between its
-    own virtual grounds and outputs.
+    The loop holds every point of the sweep, where an open-loop sweep under a servo lost its
+    operating point at ss_cold with mismatch drawn. The inputs sit at a common mode that puts
+    the virtual grounds at 0.3 V, as in the second integrator.
     """
-    return f"""* OA2 output swing in the second integrator's load
+    return f"""* OA2 output swing in closed loop
 {deck.header_text(env)}
-.include {deck.SPICE / 'integrator2.sp'}
+.include {deck.SPICE / 'opamp.sp'}
 .include {deck.SPICE / 'bias.sp'}
-
-* The op-amp's input moves by microvolts a step, well under the corner's tolerances
-.options reltol=1e-7 vntol=1e-10 abstol=1e-15
 
 * SUPPLIES AND BIAS
 Vavdd avdd 0 {{vdd}}
@@ -321,26 +318,31 @@ Vvcm vcm 0 {deck.VCM}
 Xbias ibias idac vbd ib1 ib2 avdd 0 bias
 Rspare ib1 avdd 100k
 
-* OUTPUT SERVO
-Vtarget target 0 0
-Bservo servo 0 v={SERVO_LIMIT_V}*tanh(1e4*(v(o2p, o2n) - v(target))/{SERVO_LIMIT_V})
-Einp i2p vcm servo 0 0.5
-Einn i2n vcm servo 0 -0.5
+* INPUT
+* 0.225 V common mode for 0.3 V at the virtual grounds with 0.6 V at the outputs
+Vdrive drive 0 0
+Binp inp 0 V=0.225-0.5*V(drive)
+Binn inn 0 V=0.225+0.5*V(drive)
 
-* INTEGRATOR
-* DAC2 and trim code as in the loop benches
-Xint2 i2p i2n o2p o2n dvdd dvdd dvdd 0 0 0 dvdd 0 0 0 dvdd dvdd dvdd 0 dvdd dvdd 0
-+ vcm vbd ib2 avdd 0 integrator2
+* CLOSED LOOP
+* 25 kohm in and 100 kohm back, which load the output less than the quantizer's wiring does
+XRinp inp vgp 0 rppd w=1u l=96u b=0
+XRinn inn vgn 0 rppd w=1u l=96u b=0
+XRfbp outp vgp 0 rppd w=1u l=384u b=0
+XRfbn outn vgn 0 rppd w=1u l=384u b=0
+Xoa vgn vgp outp outn vcm ib2 avdd 0 opamp
+Cloadp outp 0 0.2p
+Cloadn outn 0 0.2p
 
 .control
 set num_threads=1
-save o2p o2n vcm xint2.vgp xint2.vgn
-dc vtarget -1.6 1.6 0.02
-let out = v(o2p) - v(o2n)
-let out_cm = (v(o2p) + v(o2n))/2 - v(vcm)
-let drive = v(xint2.vgn) - v(xint2.vgp)
+save outp outn vcm inp inn
+dc vdrive -0.6 0.6 0.01
+let out = v(outp) - v(outn)
+let out_cm = (v(outp) + v(outn))/2 - v(vcm)
+let negated_input = v(inn) - v(inp)
 set filetype=binary
-write oa2_swing.raw out out_cm drive
+write oa2_swing.raw out out_cm negated_input
 .endc
 .end
 """
@@ -386,18 +388,21 @@ def half_gain_swing(output, drive):
 
 
 def swing(waves):
-    """OA2's swing, the smaller side of half_gain_swing, after the common-mode check."""
-    missing = [name for name in ("out", "out_cm", "drive") if name not in waves]
+    """OA2's swing, the smaller side of half_gain_swing, after the common-mode check.
+
+    The input is negated, so that the output rises along the sweep.
+    """
+    missing = [name for name in ("out", "out_cm", "negated_input") if name not in waves]
     if missing:
         raise deck.SimulationError("swing sweep lacks " + ", ".join(missing))
-    negative, positive = half_gain_swing(waves["out"], waves["drive"])
+    negative, positive = half_gain_swing(waves["out"], waves["negated_input"])
     inside = (waves["out"] >= negative) & (waves["out"] <= positive)
     check_outputs(waves["out_cm"][inside])
     return min(-negative, positive)
 
 
-# OA2's swing is the differential output at which its own incremental gain has fallen to half
-# of its mid value, on the nearer side
+# OA2's swing is the differential output at which the closed-loop gain has fallen to half of
+# its mid value, on the nearer side
 def oa2_swing(env):
     run(env, "oa2_swing", swing_deck(env))
     return swing(rawfile.read_raw(Path(env["dir"]) / "oa2_swing.raw"))

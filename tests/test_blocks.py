@@ -188,7 +188,7 @@ def test_swing_known_answer_both_sides():
 @pytest.mark.parametrize("negative_edge, positive_edge", [(1.0, 1.3), (1.3, 1.0)])
 def test_swing_takes_the_nearer_side(negative_edge, positive_edge):
     output, drive = swing_sweep(negative_edge, positive_edge)
-    waves = {"out": output, "drive": drive, "out_cm": np.zeros_like(output)}
+    waves = {"out": output, "negated_input": drive, "out_cm": np.zeros_like(output)}
     assert blocks.swing(waves) == pytest.approx(1.0 / math.sqrt(2), abs=0.005)
 
 
@@ -237,7 +237,7 @@ def test_swing_common_mode_and_missing_vectors():
     common = np.zeros_like(output)
     common[output.size // 2] = 0.06
     with pytest.raises(deck.SimulationError):
-        blocks.swing({"out": output, "drive": drive, "out_cm": common})
+        blocks.swing({"out": output, "negated_input": drive, "out_cm": common})
     with pytest.raises(deck.SimulationError):
         blocks.swing({"out": output, "out_cm": common})
 

@@ -170,3 +170,33 @@ replica with its footer it stopped near 10 us with "timestep too small", first o
 same deck with gmin at 1e-10 stopped at the same place, while rshunt at 1 Gohm and the
 trapezoidal rule each ran its first 14 us. The target now uses the trapezoidal rule. A whole run
 of the target on the final replica has not been made yet.
+
+## The model shifted its window history wrongly
+The first Verilator build of the model disagreed with the plain Python loop on the same
+coefficients after six decisions. The history of the last three DAC windows was shifted with one
+assignment pattern (`w = '{drive, w[0], w[1]}`), and Verilator wrote the new value into every
+element before reading the old ones. The model now shifts element by element, and the model and
+the plain loop give the same decisions on 16384 cycles (`tests/test_model.py`).
+
+## Pulse-response deck without an operating point
+The first pulse-response deck of the loop filter found an operating point with all seven
+retimer flip-flops high, so every cell was on and the input servo balanced seven units (0.83 V).
+A `.nodeset` on the master latches did not hold, and the servo also had the wrong sign, which
+drove OA1 to its rail. The deck now sets the master latches with `.ic` from the SEL levels at
+t = 0 and senses the second integrator with the sign that closes the loop. Both integrators then
+hold their operating point to within 1 uV until the pulse.
+
+## A node named error failed the run
+ngspice prints every node of the operating point in its log, and the runner treats a line that
+starts with "error" as a failed simulation. The servo's sense node was called `error`. It is now
+`sense`.
+
+## The loop fit could not tell the two paths apart
+The first pulse-response deck stopped the DAC pulse's ramp with one input pulse of two units.
+With the poles fixed, the quantizer-input samples then left the first path (both integrators)
+and the second path (the second integrator alone) nearly collinear (condition number 1e4), and
+the fit reported a ramp slope of 1.33 at ss_hot where the circuit has 0.9. That loop gave a
+false HD3 of -61.1 dBc at one ss_hot sample. Two input pulses of one unit, one and three windows
+after the DAC pulse, bring the condition number to 75 and keep the largest response below 7
+half-steps. `tests/test_model.py` holds the fit to the ramp slope with 0.1 mV of scatter on every
+sample.
