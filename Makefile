@@ -106,7 +106,7 @@ mismatch-run: cosim layout
 records: model layout
 	signoff sim signoff/imprill.toml model --corner tt,ss_hot,ss_cold -j 3 --samples 0 --out build/records
 	signoff sim signoff/imprill.toml model --corner tt -j 2 --samples 2 --out build/records_mismatch
-	$(PYTHON) benches/model_records.py build/records build/records_mismatch
+	PYTHONPATH=. $(PYTHON) benches/model_records.py build/records build/records_mismatch
 
 # DWA LOGIC THROUGH THE STOCK FLOW
 .PHONY: flow

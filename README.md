@@ -41,7 +41,7 @@ reason. Two configurations are run:
 | ss_cold | ss | 1.08 V | -40 C | worst case |
 | ff_cold | ff | 1.32 V | -40 C | best case |
 
-Three planted faults are patches that signoff applies to a copy of the project. Each first line
+Four planted faults are patches that signoff applies to a copy of the project. Each first line
 says that it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
@@ -49,6 +49,7 @@ says that it is a deliberate test bug.
 | `dwa_pointer_stuck` | the DWA pointer never advances | the logic's co-simulation test |
 | `miller_one_side` | both Miller capacitors on OUTP, none on OUTN | int2_phase_margin (14 deg at tt) |
 | `dac1_bias_on_dummies` | the DAC1 bias bus drawn across the end dummies, shorting VBD to AVSS | LVS of integrator1 |
+| `rz_doubled` | both delay-compensation resistors Rz drawn at twice their length | the sndr row, through the model's loop fitted to the transistor pulse response |
 
 ## Results
 
@@ -198,18 +199,128 @@ made the modulator bench refuse its run until a footer switch was added (rerun t
 fix). The only row that the table lists as not met is the model's agreement, which waits for the
 model.
 
+## Real-number model
+
+The model (`model/modulator_model.sv`) is the loop filter as a state-space update per clock
+period, around the DWA logic of `rtl/dwa.sv` itself, with DAC1 element errors, the op-amps'
+finite gain, OA2's output clipping, comparator offsets and noise, and input-referred thermal
+noise as seeded sequences. It runs under Verilator (`make model`), which also builds the
+self-checking DWA bench around the same model, and 16384 cycles take about 0.1 s. The datasheet
+(`doc/datasheet.md`) gives its equations.
+
+The model bench (`benches/model.py`, command bench with integrator1 in `cell`) works at its own
+corner and mismatch sample:
+1. the trim search on the replica, as the modulator bench does;
+2. block simulations through the sign-off netlist (`imprill/blocks.py`): the seven DAC1 unit
+   currents of the extracted array, the seven comparator offsets, the comparator's noise and the
+   input-referred noise from .noise, the op-amps' gain and bandwidth in their integrator loads,
+   and OA2's swing;
+3. the loop filter's response to one DAC pulse (`imprill/loop.py`): the extracted first
+   integrator, the second integrator, both DACs, the retimer and the clock buffer, driven through
+   SEL with the quantizer as load, and two input pulses that stop the ramp. The model's
+   coefficients are fitted to the sampled response, and the fit's residual is printed;
+4. 16384 cycles at -3 dBFS with the tone in bin 157 (0.767 MHz, so HD2 and HD3 fall in the
+   2.5 MHz band), Hann window, then the same with each error source removed in turn.
+
+It prints sndr_db, hd_max_dbc and the limiting error source (the one whose removal gains most
+SNDR), with the fitted loop and every block figure behind them. The modulator bench runs the
+same characterisation at its corner after its transient, runs the model on its own 160-cycle
+stimulus, and prints model_error_db, the difference of the two in-band tones.
+
+`make records` runs the model bench at tt, ss_hot and ss_cold without mismatch and at tt with two
+samples, then `benches/model_records.py`, which writes `doc/model_records.md` (SNDR against
+level from -60 to 0 dBFS, overload at 0 dBFS and recovery, DWA on and off, the NTF) and the plots
+of the datasheet.
+
+## DWA logic through the stock flow
+
+The DWA logic is placed and routed by the OpenROAD flow scripts that come with the machine, on
+their ihp-sg13g2 platform (`flow/config.mk`, `flow/constraint.sdc`). `make flow` runs the flow in
+`build/flow`, then times the routed block with its extracted parasitics twice: once with the slow
+Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each loaded alone, with the
+5 % derate and the propagated clock. It prints the figures of the dwa_flow bench. The run takes
+about 3 minutes on 2 cores.
+
+| Port | Constraint |
+|---|---|
+| clk | 12.5 ns |
+| therm[6:0], dwa_en | valid 2.0 ns after the rising edge at the latest, changing 0.4 ns after it at the earliest |
+| sel[6:0] | valid 0.55 ns before the falling edge (retimer setup and duty error) |
+| dout[2:0] | 6.25 ns before the next rising edge, for the pad and the trace |
+| rst_n | not timed, because its release passes the two-stage synchroniser |
+
+| Figure | Value | Limit |
+|---|---|---|
+| Detailed-route violations | 0 | 0 |
+| Setup slack, slow | 0.402 ns | at least 0 |
+| Hold slack, slow | 0.299 ns | at least 0 |
+| Setup slack, fast | 2.329 ns | at least 0 |
+| Hold slack, fast | 0.126 ns | at least 0 |
+
+The figures come from one `signoff sim signoff/imprill.toml dwa_flow` in a clean clone with an
+empty HOME at commit 999a83e of the flow's branch. The worst setup path is THERM to SEL at
+3.30 ns, within its 3.7 ns window. The worst hold path at both corners is the second stage of the
+reset synchroniser. The block has 323 cells (3710 um2) on a 117.9 x 117.9 um die.
+
+## DWA logic tests
+
+The DWA logic is also tested in simulation alone with two benches, beside the co-simulation
+test. No process, supply or temperature reaches them, so each is run once.
+
+| Bench | Simulator | What it checks | Figure |
+|---|---|---|---|
+| dwa_reset (`benches/dwa_reset.sv`) | Icarus Verilog 13 | sel and dout are never unknown once rst_n has been asserted | unknown_outputs |
+| dwa_bench (`benches/dwa_bench.sv`, `make dwa-bench`) | Verilator 5 | selection, DOUT and cell use, with the model's ideal loop around the logic | failures |
+
+The reset test runs sixteen copies of the logic side by side.
+- Each copy powers up with every register unknown, and rst_n is asserted before the first clock
+  edge.
+- Each copy releases rst_n at its own phase of the 12.5 ns period. The phases include both clock
+  edges and 1 ps either side of each.
+- rst_n is asserted again mid-run with the pointer away from 0, and released at the same phase.
+- sel and dout are sampled 10 ps after each assertion and at every falling edge, and every
+  sample holding x or z is counted.
+
+The DWA bench drives the model for 4900 cycles: DC inputs 0.01 DAC units above the levels of
+counts 1 to 6 (exactly on a level, the ideal loop falls into a short limit cycle), a sine at 0.9
+of full scale, 210 cycles with dwa_en low, and a ramp from -7 to +7 units. At every falling edge
+it checks the following:
+- sel holds as many ones as therm.
+- The selected cells start at the bench's own reference pointer and wrap modulo 7. With dwa_en
+  low, sel must equal therm.
+- dout is the count of the previous cycle.
+- Within a run of constant count, every 7 consecutive cycles use each cell exactly count times.
+- Since the pointer last started from 0, counts adding up to 7m + r have used every cell m
+  times, and cells 0 to r-1 once more.
+
+The bench also fails if any count, or a 7-cycle window at counts 1 to 6, never occurs.
+
+| Run | Result |
+|---|---|
+| `signoff sim signoff/imprill.toml dwa_reset` | unknown_outputs 0 of 3936 samples, 16 release phases |
+| the same with the pointer's reset removed (by hand, on a copy) | unknown_outputs 1056 |
+| `signoff sim signoff/imprill.toml dwa_bench` | failures 0 over 4900 cycles |
+| the same with the dwa_pointer_stuck patch applied to a copy | failures 8223 |
+
+The DWA bench saw 3219 runs of constant count. Of these, 2513 were a single cycle, 42 were 7
+cycles or longer, and the longest was 28 cycles, which gave 228 checked windows, at least 11 at
+every count. Each bench takes under 2 CPU seconds to run, and building the DWA bench takes about
+12 CPU seconds.
+
 ## Use
 
 Two commands do the set-up on a fresh machine, from the project's root:
 
 - `make sim` builds the co-simulation library and runs the modulator at typical, printing its
   figures.
-- `make test` runs every pytest case, draws the first integrator and then runs `signoff run` on
-  each configuration in `signoff/`.
+- `make test` builds the co-simulation library, the model and the DWA bench, runs every pytest
+  case, draws the first integrator and then runs `signoff run` on each configuration in
+  `signoff/`.
 
-`.ci/run` installs what these need (Debian's make and g++, numpy and pytest from PyPI), runs
-`make test` and prints `signoff/pending`. ngspice 45, Verilator, Yosys, KLayout, Magic, netgen
-and the IHP SG13G2 kit come with the machine.
+`.ci/run` installs what these need (Debian's make and g++, numpy, pytest and matplotlib from
+PyPI), runs `make test` and prints `signoff/pending`. ngspice 45, Verilator, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts, KLayout, Magic, netgen and the IHP SG13G2 kit come with the
+machine.
 
 These targets run outside CI and write records:
 
@@ -220,6 +331,10 @@ These targets run outside CI and write records:
 | `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.md` | about an hour on 6 cores |
 | `make mismatch-run` | the 160-cycle modulator at tt with two mismatch samples | about 40 minutes on 2 cores |
 | `make trim-demo` | the user's trim procedure on the transistor replica at tt | about 50 CPU minutes |
+| `make model`, `make dwa-bench` | build the model and the DWA bench with Verilator | 10 to 20 s each |
+| `make flow` | the DWA logic through the stock OpenROAD flow, with its slack | about 3 minutes on 2 cores |
+| `make records` | the model's long records and the datasheet's plots, into `doc/model_records.md` | about 10 minutes on 3 cores |
+| `make power` | supply power of each block at the four corners | about 90 CPU s a corner |
 
 ## Pins
 
@@ -292,3 +407,5 @@ components' Rin C1 for comparison.
 - `doc/design_review.rst`: the review table of the plan, with the run that covers each finding.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/crossed_corners.md`: the crossed-corner runs, written by `make crossed`.
+- `doc/datasheet.md`: the datasheet, with its plots in `doc/`.
+- `doc/model_records.md`: the model's long records, written by `make records`.

@@ -200,3 +200,12 @@ false HD3 of -61.1 dBc at one ss_hot sample. Two input pulses of one unit, one a
 after the DAC pulse, bring the condition number to 75 and keep the largest response below 7
 half-steps. `tests/test_model.py` holds the fit to the ramp slope with 0.1 mV of scatter on every
 sample.
+
+## OA2's swing sweep lost its operating point
+The first swing deck held OA2 open loop under a servo and swept the target output with reltol
+1e-7. At ss_cold with mismatch drawn, gmin and source stepping both failed and ngspice fell back
+to a transient operating point, after which one run had taken over 10 CPU minutes and not
+finished, so every ss_cold sample of the model bench hung. The swing is now read from OA2 in a
+closed loop of gain -4 (25 and 100 kohm rppd), where every point converges. It takes under one
+CPU second, and the swing (the output at which the closed-loop gain has fallen to half) reads
+1.04 to 1.19 V differential over the corners.

@@ -1,0 +1,233 @@
+# imprill datasheet
+
+imprill is a continuous-time second-order sigma-delta modulator for one I/Q channel of a
+narrowband receiver baseband, on IHP SG13G2 at 1.2 V. It samples at 80 MHz and converts a
+2.5 MHz band (OSR 16) into a 3-bit code at 80 MS/s, with a full scale of 0.8 V peak differential.
+The loop filter is two active-RC integrators, each around a two-stage fully differential op-amp
+with a continuous-time CMFB. A flash quantizer of seven comparators decides on the rising clock
+edge, a retimer drives seven NRZ current-steering cells in each DAC on the falling edge, and a
+direct DAC path into the second integrator compensates the half-period loop delay. The DAC cells
+are rotated by data-weighted averaging (DWA), and both integrating capacitors are 3-bit
+cap_cmim arrays set by static pins.
+
+## Block diagram
+
+```
+ INP/INN ─Rin─┬─[ OA1, C1 array ]──R2──┬─[ OA2, Rz ∥ Cz + C2 array ]──┬─► 7 comparators ─► THERM[6:0]
+              │                        │                              │   (rppd ladder,         │
+            DAC1 (7 cells)          DAC2 (7 cells)                    │    rising edge)         ▼
+              ▲                        ▲                                                 DWA logic
+              └──────── SELQ[6:0] ◄── retimer (7 flip-flops, falling edge) ◄── SEL[6:0]   DOUT[2:0] ─►
+
+ RCEN ─► replica RC oscillator (10 Rin, copy of the C1 array on TRIM1) ─► RCOUT   (off while converting)
+```
+
+The first integrator (op-amp, DAC1, input and lift resistors, C1 arrays) is drawn and
+extracted. It measures 184.3 x 149.3 um.
+
+![Drawn first integrator](integrator1_layout.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD, AVSS | supply | analog supply |
+| DVDD, DVSS | supply | retimer, clock buffer, comparator latches, trim levels and the RCOUT driver |
+| INP, INN | in | differential input, 0.6 V common mode |
+| VCM | in | output common mode of both integrators |
+| VREFP, VREFN | in | quantizer ladder references |
+| IBIAS | in | op-amp bias current, into the pin |
+| IDAC | in | DAC reference current, into the pin |
+| CLK | in | sampling clock; comparators decide on the rising edge, the retimer samples on the falling edge |
+| TRIM1[2:0], TRIM2[2:0] | in | static trim codes of the first and second capacitor arrays; TRIM1 also sets the replica |
+| RCEN | in | replica oscillator enable, low while converting |
+| RCOUT | out | replica oscillator output, low while RCEN is low |
+| SEL[6:0] | in | cell selection from the DWA logic |
+| THERM[6:0] | out | thermometer code, held by SR latches for a whole period |
+
+The DWA logic (`rtl/dwa.sv`, synthesised to sg13g2_stdcell) has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | CLK |
+| rst_n | in | asynchronous reset, released through a two-stage synchroniser |
+| dwa_en | in | high rotates the cells; low passes THERM to SEL |
+| therm[6:0] | in | from THERM |
+| sel[6:0] | out | to SEL, combinational from THERM and the registered pointer |
+| dout[2:0] | out | output code, the count of ones in THERM, registered on the rising edge |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| AVDD, DVDD | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| CLK | 80 MHz, 50 % duty cycle within 2 % |
+| VCM | 0.6 V |
+| VREFP, VREFN | 0.74 V and 0.46 V (70 mV quantizer step, 35 uA ladder current) |
+| IBIAS | 20 uA, made as a fixed voltage across an rppd resistor |
+| IDAC | 14.3 uA, made as a fixed voltage across an rppd resistor, so the DAC currents follow 1/R |
+| Input common mode | 0.6 V |
+| Full scale | 0.8 V peak differential; the loop is free of overload up to -2.9 dBFS |
+| Source impedance | 50 ohm per side, as in every testbench |
+
+## Performance
+
+Three sources stand behind the figures. "Extracted" means the drawn first integrator with its
+extracted capacitance and every other block as schematic, which is what every transistor bench
+simulates. "Schematic" means that the bench does not use the first integrator. "Model" means the
+real-number model of the next section, run with the parameters that the model bench measures on
+the extracted transistors at the same corner and mismatch sample.
+
+PERFORMANCE_TABLE
+
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices are silent in transient.
+
+## Real-number model
+
+The model (`model/modulator_model.sv`, run by Verilator) is the loop filter as a state-space
+update per clock period, with the DWA logic of `rtl/dwa.sv` itself selecting the DAC cells. Its
+voltages are in quantizer half-steps (35 mV) and its DAC levels in units, so that one cell moves
+the DAC by 2. Per period it computes
+
+    q1 = p1 q1 + b1 w[n-1] + b2 w[n-2] + b3 w[n-3]        first integrator
+    r1 = p2 r1 + q1                                      second integrator, first path
+    r2 = p2 r2 + e1 v[n-1] + e2 v[n-2]                   second integrator, direct DAC2 path
+    y  = r1 - r2, clipped at OA2's swing
+    w  = g (u + noise) - sum over cells of (+/-1)(1 + error_k),   v = 2 count - 7
+
+and each comparator decides on y plus its offset and a seeded noise draw. The coefficients
+b1 to b3, e1, e2 and g are fitted at each corner and sample to the sampled response of the
+transistor loop filter to one DAC pulse: the extracted first integrator, the second integrator,
+both DACs, the retimer and the clock buffer, driven through SEL, with the quantizer as load. The
+poles p1 and p2 come from the op-amps' own DC gain, and the op-amps' bandwidth and every real
+delay shape the fitted response. The other parameters come from short block simulations in the
+same run: the seven DAC1 unit currents of the extracted array, the seven comparator offsets, the
+comparator's noise from .noise, the input-referred noise from .noise (injected as a white
+sequence with 1/16 of its power in band), and OA2's swing in closed loop.
+
+The transistor loop's sampled response differs from the design table's (2, 3, 4, ...): it reads
+1.57, 2.67, 3.76 at tt and 1.36, 2.51, 3.40 at ss_hot (model bench, nominal runs of `make
+records`). The in-band noise transfer is close to (1 - z^-1)^2, while the out-of-band gain peaks
+near 18 MHz at +10.5 to +14.5 dB against +12 dB at fs/2 for the ideal loop.
+
+![Noise transfer function](ntf.png)
+
+With every error source off the model gives the same decisions as a plain direct-form loop on the
+same coefficients, and with the ideal coefficients the same as the textbook loop with NTF
+(1 - z^-1)^2 (`tests/test_model.py`). On the modulator bench's own 160-cycle stimulus its in-band
+tone agrees with the transistors within MODEL_AGREEMENT at every corner.
+
+## SNDR and spectrum
+
+SNDR_SECTION
+
+![SNDR against input level](sndr_vs_level.png)
+
+![Output spectrum at -3 dBFS](spectrum.png)
+
+## Trim procedure
+
+The integrating capacitors are 0.83 C fixed plus 1, 2 and 4 units of 0.058 C, so one code moves
+RC by 5.8 % of nominal. No integrator node reaches a pin, so the code is chosen from a replica RC
+oscillator on the TRIM1 pins, whose period is a straight line in the code and does not depend on
+AVDD. At 27 C on the operating supply:
+
+1. Assert RCEN with TRIM1 at 0, and count rising edges of RCOUT over 16384 CLK cycles. T(0) is the
+   window over the count.
+2. Repeat with TRIM1 at 7 for T(7).
+3. Compute a = (T(7) - T(0)) / 7 and the first integrator's RC at every code,
+   RC(k) = 1.028 a (14.31 + k) / (20 ln 2).
+4. Set TRIM1 and TRIM2 to the code whose RC lies nearest 28.8 ns.
+5. Take RCEN low. RCOUT is a tone near 2.2 MHz and must never run while the modulator converts.
+
+The integrator RC then stays within 5.0 % of nominal from -40 to 85 C at every corner (rc_trim,
+limit 7 %), and the replica's estimate lies within 0.46 % of the integrator's own RC without
+mismatch and 0.76 % over 5 mismatch samples (limit 1.5 %).
+
+## Data-weighted averaging
+
+A multi-bit DAC is as linear as its unit cells match. A cell 0.5 % off turns the DAC's
+nonlinearity straight into in-band harmonics, because the DAC sits where the loop has no gain to
+suppress it. DWA uses the cells in rotation: each code selects the cells that follow the last
+ones used, wrapping modulo 7, so every cell is used equally over time and the mismatch error is
+shaped by a first-order high-pass. The logic is a ones counter, a pointer adder and the XOR of
+two thermometer codes (the complement on a wrap), with the pointer registered on the rising edge
+and THERM held by the comparators' latches across it. No dither is added.
+
+The model shows what DWA buys on the extracted DAC1 array's own mismatch (two tt samples, worst
+unit error 0.54 and 0.45 %, `make records`):
+
+| Sample | SNDR, DWA on | SNDR, DWA off | Worst harmonic, DWA on | Worst harmonic, DWA off |
+|---|---|---|---|---|
+| tt sample 1 | 62.3 dB | 59.5 dB | -67.9 dBc (HD3) | -62.2 dBc (HD2) |
+| tt sample 2 | 62.5 dB | 61.0 dB | -71.6 dBc (HD3) | -66.6 dBc (HD3) |
+
+With DWA on, the remaining HD3 comes mostly from the comparator offsets, not from DAC1.
+
+The logic closes timing in the stock OpenROAD flow with sg13g2_stdcell: routed with no violation,
+setup slack 0.402 ns and hold slack 0.299 ns at the slow Liberty corner (1.08 V, 125 C), 2.329
+and 0.126 ns at the fast one (1.32 V, -40 C), with a 5 % derate (dwa_flow). THERM to SEL takes
+3.30 ns at the slow corner against the 3.7 ns left of the half period after THERM's 2 ns and the
+retimer's 0.55 ns. The block has 323 cells.
+
+![DWA on and off](dwa_on_off.png)
+
+## Power
+
+Power by block, from `make power` (`benches/power_split.py`) at commit b8b4f38: the loop
+filter, quantizer, clock buffer and retimer run for 8 periods with a fixed DAC code and the
+comparators clocked, each block on its own supply source, averaged over the last 4 periods. The
+first integrator is extracted. The DWA logic's own power is not simulated here.
+
+| Block | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| First integrator (OA1, DAC1, lift) | 1.79 mW | 1.32 mW | 1.29 mW | 2.44 mW |
+| Second integrator (OA2, DAC2, CM sink) | 1.76 mW | 1.30 mW | 1.27 mW | 2.40 mW |
+| Quantizer, preamps and gain stages (AVDD) | 1.32 mW | 0.93 mW | 0.89 mW | 1.85 mW |
+| Quantizer latches (DVDD) | 0.05 mW | 0.04 mW | 0.03 mW | 0.05 mW |
+| Clock buffer | 0.07 mW | 0.06 mW | 0.06 mW | 0.09 mW |
+| Retimer | 0.02 mW | 0.02 mW | 0.02 mW | 0.03 mW |
+| Reference ladder | 0.01 mW | 0.01 mW | 0.01 mW | 0.01 mW |
+| IBIAS and IDAC currents | 0.04 mW | 0.04 mW | 0.04 mW | 0.05 mW |
+| Total | 5.06 mW | 3.71 mW | 3.60 mW | 6.92 mW |
+
+The bias block draws no supply current of its own: its mirrors are fed from the IBIAS and IDAC
+pins. The whole modulator's power in its 160-cycle transistor run is in the performance table,
+and the power row (limit 16 mW at tt) is judged there.
+
+## Mismatch
+
+MISMATCH_SECTION
+
+## Against the third-order, OSR-8 original
+
+imprill follows the architecture of J.-F. Huang, Y.-C. Lai, W.-C. Lai and R.-Y. Liu, "Chip Design
+of a Low-Voltage Wideband Continuous-Time Sigma-Delta Modulator with DWA Technology for WiMAX
+Applications" (Circuits and Systems, vol. 2, 2011): an active-RC loop filter (Section 3.2), a
+flash quantizer of preamp-plus-latch comparators (Section 3.3), current-steering NRZ DACs with a
+half-period delay (Section 3.4), DWA by a pointer adder and the XOR of two thermometer codes
+(Section 3.5) and binary-weighted capacitor trim (Section 3.6). That design is third order with
+a 4-bit quantizer at 160 MHz and OSR 8 (Section 2). We chose second order at 80 MHz and OSR 16
+for these reasons:
+
+- Stability margin. A third-order single-loop NTF needs its out-of-band gain held down to stay
+  stable, and a 3-bit quantizer gives little room for that. The second-order loop with
+  (1 - z^-1)^2 is free of overload up to 5 of 7 steps (-2.9 dBFS) at any gain of its quantizer,
+  and the fitted transistor loops keep that margin at every corner even though their sampled
+  response is 20 to 32 % below the design table's first sample.
+- One op-amp fewer. Each integrator's op-amp is the largest share of the power (1.8 mW each at
+  tt, power_split) and of the noise budget, and the third integrator would add a third op-amp.
+- Op-amp bandwidth after extraction. At 160 MHz the first op-amp would need an own unity-gain
+  bandwidth of several times the clock in its integrator load. The drawn and extracted first
+  integrator reaches 320 MHz at ss_hot (ugb row, limit 200 MHz), where the schematic gave 347 MHz.
+  That supports an 80 MHz clock with its delay-compensated half-period DAC, but not 160 MHz, so the
+  band is 2.5 MHz at OSR 16 rather than 10 MHz at OSR 8.
+
+## Plots
+
+| Plot | Made by |
+|---|---|
+| `sndr_vs_level.png`, `spectrum.png`, `dwa_on_off.png`, `ntf.png` | `make records` (`benches/model_records.py`), from the model bench's parameters at tt, ss_hot and ss_cold and two tt mismatch samples |
+| `integrator1_layout.png` | `make plot` (`layout/plot.py`) |
