@@ -62,6 +62,29 @@ def ntf(parameters, frequencies):
     return np.abs(1 / (1 + first + second))
 
 
+def spectrum_plot(plot, records, title, path, log):
+    """Power per bin in dBFS of each record, below 5 MHz on a linear axis or to fs/2 on a log one."""
+    figure, axes = plot.subplots(figsize=(6, 4))
+    frequencies = np.arange(RECORD // 2 + 1) * 80.0 / RECORD
+    for label, levels in records.items():
+        axes.plot(frequencies, 10 * np.log10(spectrum.power_spectrum(levels) / 24.5 + 1e-20), label=label, lw=0.7)
+    if log:
+        axes.set_xscale("log")
+        axes.set_xlim(0.05, 40)
+    else:
+        axes.set_xlim(0, 5)
+    axes.set_ylim(-140, 0)
+    axes.axvline(2.5, color="grey", lw=0.5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power per bin (dBFS)")
+    axes.set_title(title)
+    axes.legend()
+    axes.grid(True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plot.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", type=Path, nargs="+", help="--out folders of signoff sim ... model")
@@ -130,39 +153,12 @@ def main():
             shown = (name, parameters, on, off)
 
     name, parameters, on, off = shown
-    figure, axes = plot.subplots(figsize=(6, 4))
-    frequencies = np.arange(RECORD // 2 + 1) * 80.0 / RECORD
-    for label, levels in (("DWA off", off), ("DWA on", on)):
-        axes.plot(frequencies, 10 * np.log10(spectrum.power_spectrum(levels) / 24.5 + 1e-20), label=label, lw=0.7)
-    axes.set_xlim(0, 5)
-    axes.set_ylim(-140, 0)
-    axes.axvline(2.5, color="grey", lw=0.5)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("power per bin (dBFS)")
-    axes.set_title(f"{name}, -3 dBFS")
-    axes.legend()
-    axes.grid(True)
-    figure.tight_layout()
-    figure.savefig(arguments.doc / "dwa_on_off.png", dpi=100)
-    plot.close(figure)
+    spectrum_plot(plot, {"DWA off": off, "DWA on": on}, f"{name}, -3 dBFS", arguments.doc / "dwa_on_off.png",
+                  log=False)
 
     # SPECTRUM
-    figure, axes = plot.subplots(figsize=(6, 4))
-    for name, parameters in nominal.items():
-        levels = run_levels(parameters, -3.0)
-        axes.plot(frequencies, 10 * np.log10(spectrum.power_spectrum(levels) / 24.5 + 1e-20), label=name, lw=0.7)
-    axes.set_xscale("log")
-    axes.set_xlim(0.05, 40)
-    axes.set_ylim(-140, 0)
-    axes.axvline(2.5, color="grey", lw=0.5)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("power per bin (dBFS)")
-    axes.set_title("output spectrum at -3 dBFS")
-    axes.legend()
-    axes.grid(True)
-    figure.tight_layout()
-    figure.savefig(arguments.doc / "spectrum.png", dpi=100)
-    plot.close(figure)
+    spectrum_plot(plot, {name: run_levels(parameters, -3.0) for name, parameters in nominal.items()},
+                  "output spectrum at -3 dBFS", arguments.doc / "spectrum.png", log=True)
 
     # NTF
     figure, axes = plot.subplots(figsize=(6, 4))

@@ -21,8 +21,7 @@ BLOCKS = {               # instance, supply pins, the supply each pin sits on
 
 
 def power_deck(env, code):
-    period = deck.PERIOD
-    stop = PERIODS * period
+    stop = PERIODS * deck.PERIOD
     selq = " ".join(f"selq{cell}" for cell in range(7))
     selqb = " ".join(f"selqb{cell}" for cell in range(7))
     sel = " ".join(f"sel{cell}" for cell in range(7))
@@ -35,35 +34,16 @@ def power_deck(env, code):
     initial = " ".join(f"v(xretime.xbit{cell}.master)={0 if cell < loop.BASE_COUNT else dvdd:g}" for cell in range(7))
     saved = " ".join([f"i(v{node})" for node in BLOCKS.values()] + ["i(vrefp)", "i(vrefn)"])
     return f"""* supply power by block, fixed code
-{deck.header_text(env)}
-.include {deck.SPICE / 'integrator2.sp'}
-.include {deck.SPICE / 'quantizer.sp'}
-.include {deck.SPICE / 'retimer.sp'}
-.include {deck.SPICE / 'clock_buffer.sp'}
-.include {deck.SPICE / 'bias.sp'}
+{loop.loop_filter_header(env)}
 
 * SUPPLIES, ONE A BLOCK
 {supplies}
-Vvcm vcm_src 0 {deck.VCM}
-Rvcm vcm_src vcm 50
-Vrefp refp_src 0 {deck.VREFP}
-Rrefp refp_src refp 50
-Vrefn refn_src 0 {deck.VREFN}
-Rrefn refn_src refn 50
-{deck.bias_sources()}
+{loop.references_and_clock()}
 {trims}
 {sels}
-Vclk clk_src 0 PULSE(0 {{dvdd}} {period - 25e-12:g} 50p 50p {period / 2 - 50e-12:g} {period:g})
-Rclk clk_src clk 50
 
 * INPUT SERVO
-Esense sense 0 out2n out2p 1000
-Rservo sense servo 1g
-Cservo servo 0 1.6
-Bsrcp srcp 0 V={deck.VCM}+0.5*V(servo)
-Bsrcn srcn 0 V={deck.VCM}-0.5*V(servo)
-Rsrcp srcp inp 50
-Rsrcn srcn inn 50
+{loop.servo_input()}
 
 * BLOCKS
 Xbias ibias idac vbd ib1 ib2 avdd_bias 0 bias

@@ -63,6 +63,41 @@ def _input_pwl(period=deck.PERIOD):
     return " ".join(points)
 
 
+def loop_filter_header(env):
+    """The corner's header and sign-off netlist, with every block of the loop filter and quantizer."""
+    files = ("integrator2.sp", "quantizer.sp", "retimer.sp", "clock_buffer.sp", "bias.sp")
+    return deck.header_text(env) + "\n".join(f".include {deck.SPICE / name}" for name in files)
+
+
+def references_and_clock(period=deck.PERIOD):
+    """VCM, the ladder references and both bias currents through real source impedances, and CLK."""
+    return f"""Vvcm vcm_src 0 {deck.VCM}
+Rvcm vcm_src vcm 50
+Vrefp refp_src 0 {deck.VREFP}
+Rrefp refp_src refp 50
+Vrefn refn_src 0 {deck.VREFN}
+Rrefn refn_src refn 50
+{deck.bias_sources()}
+* CLOCK
+Vclk clk_src 0 PULSE(0 {{dvdd}} {period - 25e-12:g} 50p 50p {period / 2 - 50e-12:g} {period:g})
+Rclk clk_src clk 50"""
+
+
+def servo_input(extra="0"):
+    """Differential input from a servo on the second integrator's output, plus an extra voltage.
+
+    The servo balances the odd DAC cell at the operating point. Its time constant of 1.6 s
+    freezes it in the transient.
+    """
+    return f"""Esense sense 0 out2n out2p 1000
+Rservo sense servo 1g
+Cservo servo 0 1.6
+Bsrcp srcp 0 V={deck.VCM}+0.5*(V(servo)+{extra})
+Bsrcn srcn 0 V={deck.VCM}-0.5*(V(servo)+{extra})
+Rsrcp srcp inp 50
+Rsrcn srcn inn 50"""
+
+
 def pulse_deck(env, code):
     """The loop filter as built, SEL driven from the bench, with the DAC pulse and the input pulse."""
     period = deck.PERIOD
@@ -85,40 +120,17 @@ def pulse_deck(env, code):
     initial = " ".join(f"v(xretime.xbit{cell}.master)={0 if levels[cell][0] else dvdd:g}" for cell in range(7))
     saved = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", f"v(selq{PULSE_CELL})", "v(servo)"]
     return f"""* loop filter pulse response
-{deck.header_text(env)}
-.include {deck.SPICE / 'integrator2.sp'}
-.include {deck.SPICE / 'quantizer.sp'}
-.include {deck.SPICE / 'retimer.sp'}
-.include {deck.SPICE / 'clock_buffer.sp'}
-.include {deck.SPICE / 'bias.sp'}
+{loop_filter_header(env)}
 
 * SUPPLIES AND REFERENCES
 Vavdd avdd 0 {{vdd}}
 Vdvdd dvdd 0 {{dvdd}}
-Vvcm vcm_src 0 {deck.VCM}
-Rvcm vcm_src vcm 50
-Vrefp refp_src 0 {deck.VREFP}
-Rrefp refp_src refp 50
-Vrefn refn_src 0 {deck.VREFN}
-Rrefn refn_src refn 50
-{deck.bias_sources()}
+{references_and_clock()}
 {chr(10).join(trims)}
 
-* CLOCK
-Vclk clk_src 0 PULSE(0 {{dvdd}} {period - 25e-12:g} 50p 50p {period / 2 - 50e-12:g} {period:g})
-Rclk clk_src clk 50
-
 * INPUT
-* The servo holds the second integrator's output at zero through the input, which balances
-* the odd DAC cell at the operating point. Its time constant of 1.6 s freezes it in the transient.
-Esense sense 0 out2n out2p 1000
-Rservo sense servo 1g
-Cservo servo 0 1.6
+{servo_input("V(pulse)")}
 Vpulse pulse 0 PWL({_input_pwl()})
-Bsrcp srcp 0 V={deck.VCM}+0.5*(V(servo)+V(pulse))
-Bsrcn srcn 0 V={deck.VCM}-0.5*(V(servo)+V(pulse))
-Rsrcp srcp inp 50
-Rsrcn srcn inn 50
 
 * SEL FROM THE BENCH
 * Output drive of a small standard cell
