@@ -4,11 +4,12 @@
 * Each input device has its own rppd source resistor rather than a shared tail,
 * so no pair can steer off and each keeps its gm at +/-0.35 V differential.
 * The signal pair and the reference pair pull on opposite outputs.
-* L=1u for a low Vt at 0.6 V common mode, W=4u to keep the quantizer input near 150 fF
-Xsig_p first_minus INP src_sig_p AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Xsig_n first_plus INN src_sig_n AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Xref_p first_plus REFP src_ref_p AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Xref_n first_minus REFN src_ref_n AVSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* L=1u for a low Vt at 0.6 V common mode. At W=8u the quantizer input is about 275 fF
+* on each side.
+Xsig_p first_minus INP src_sig_p AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
+Xsig_n first_plus INN src_sig_n AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
+Xref_p first_plus REFP src_ref_p AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
+Xref_n first_minus REFN src_ref_n AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
 
 * source resistors, 6 kohm, about 25 uA each
 Xdeg_sig_p src_sig_p AVSS AVSS rppd w=1u l=22.6u b=0
