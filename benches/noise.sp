@@ -60,11 +60,11 @@ Xint2 i2p i2n o2p o2n dvdd dvdd dvdd 0 0 0 dvdd 0 0 0 dvdd dvdd dvdd 0 dvdd dvdd
 + vcm vbd ib2 avdd 0 integrator2
 
 * LOADS
-* wiring to integrator2, and the quantizer-like load
+* wiring to integrator2, and the quantizer's input (275 to 284 fF a side at 10 MHz, tt and ss_hot)
 CW1P  o1p 0 30f
 CW1N  o1n 0 30f
-CQP   o2p 0 150f
-CQN   o2n 0 150f
+CQP   o2p 0 285f
+CQN   o2n 0 285f
 
 .control
 set num_threads=1

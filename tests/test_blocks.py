@@ -259,7 +259,7 @@ def test_bench_deck_with_its_own_control(tmp_path):
     text = blocks.bench_deck(environment(tmp_path), "noise", ["set num_threads=1", "op"])
     assert f".include {deck.SPICE / 'integrator2.sp'}" in text
     assert "write noise_totals.raw all" not in text
-    assert text.endswith("CQN   o2n 0 150f\n\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    assert text.endswith("CQN   o2n 0 285f\n\n.control\nset num_threads=1\nop\n.endc\n.end\n")
 
 
 @pytest.mark.parametrize("build", [

@@ -121,7 +121,15 @@ tone agrees with the transistors within MODEL_AGREEMENT at every corner.
 
 ## SNDR and spectrum
 
-SNDR_SECTION
+The table gives the model's SNDR against input level, without mismatch, from `make records`
+(RECORDS_RUN; `doc/model_records.md` has every level). The band is 2.5 MHz, the record 16384
+points with a Hann window and the tone at 0.767 MHz.
+
+SNDR_TABLE
+
+Peak SNDR is reached near -3 dBFS. At 0 dBFS the loop overloads (OVERLOAD_TEXT). OA2's clipping
+keeps the loop bounded, and once the input falls back to -6 dBFS it converts again at once
+(`doc/model_records.md`).
 
 ![SNDR against input level](sndr_vs_level.png)
 
