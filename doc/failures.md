@@ -209,3 +209,17 @@ finished, so every ss_cold sample of the model bench hung. The swing is now read
 closed loop of gain -4 (25 and 100 kohm rppd), where every point converges. It takes under one
 CPU second, and the swing (the output at which the closed-loop gain has fallen to half) reads
 1.04 to 1.19 V differential over the corners.
+
+## Harmonic limited by the comparator offsets
+With the first comparator (input devices 4u/1u) the model bench's worst in-band harmonic at
+ss_hot was -64.6 dBc (HD3, sample 1 of 5) against the limit of -65 dBc. Removing error sources
+one at a time in the model showed the cause: without the seven comparator offsets the same
+sample read -76.8 dBc, while the DAC1 errors and the loop shape each moved it by under 1 dB. At
+OSR 16 the NTF suppresses the quantizer's threshold errors by only about 30 dB at 2.3 MHz, where
+HD3 of the 0.767 MHz tone falls. The comparator's input devices are now 8u/1u, which lowered the
+pooled offset from 6.3 to 5.5 mV rms at ss_hot (worst of seven 13.0 mV against 16.1 mV) and kept
+the delay at 0.95 ns (ss_hot). HD3 at ss_hot then reads -65.4 to -72.9 dBc over the five
+samples. The quantizer's input grew from about 167 to 280 fF a side, so the loop and noise
+benches now load the second integrator with 285 fF, and the second integrator's phase margin
+with the real quantizer as its load fell by under 1 deg. The second-stage pair now adds about as
+much offset as the inputs, and would be the next step if more margin is needed.
