@@ -16,6 +16,7 @@ RESET_RELEASE = 3.25 * deck.PERIOD
 FIRST_CHECKED = 5          # last edge of the reset synchroniser: the pointer is still 0 here
 CM_WINDOW = 0.020
 LOGIC_DELAY = 3.2e-9       # therm to sel at the slow corner
+COSIM_DELAY = 10e-12
 COSIM = deck.ROOT / "build" / "cosim" / "dwa_cosim.so"
 RCOUT_LOW = 0.1            # of DVDD, highest RCOUT while RCEN is low
 IDLE_LIMIT = 1e-6          # replica supply current with RCEN low
@@ -83,8 +84,13 @@ Adwa [d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0 d_dwa_en d_
 + [d_dout2 d_dout1 d_dout0 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] dwa_logic
 Aout [d_dout2 d_dout1 d_dout0 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0]
 + [dout2 dout1 dout0 logic6 logic5 logic4 logic3 logic2 logic1 logic0] logic_out
-.model logic_in adc_bridge(in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay=10p fall_delay=10p)
-.model dwa_logic d_cosim(simulation="{COSIM}" delay={LOGIC_DELAY:g})
+* The logic's delay sits in the input bridge, so the Verilator model runs 3.2 ns after THERM and
+* CLK move, away from the comparators' edges. With the delay on d_cosim's outputs, one cycle at
+* ff_cold ended with SEL on cells 2, 3 and 5 for a count of 4, one bit's change lost. We think
+* d_cosim cannot take its Verilator state back when ngspice rejects a time step.
+.model logic_in adc_bridge(in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay={LOGIC_DELAY - COSIM_DELAY:g}
++ fall_delay={LOGIC_DELAY - COSIM_DELAY:g})
+.model dwa_logic d_cosim(simulation="{COSIM}" delay={COSIM_DELAY:g})
 .model logic_out dac_bridge(out_low=0 out_high={{dvdd}} out_undef={{dvdd/2}} input_load=1f t_rise=100p t_fall=100p)
 * Output drive of a small standard cell
 """ + "\n".join(f"Rsel{k} logic{k} sel{k} 2k" for k in range(7)) + f"""

@@ -18,8 +18,11 @@ into the second integrator compensates that delay.
 
 The circuits are hand-written SPICE on sg13_lv MOS, rppd and cap_cmim, one block a file in
 `spice/`. The DWA logic is SystemVerilog in `rtl/dwa.sv`; in the transistor run it is
-co-simulated through ngspice's d_cosim and a Verilator build of the RTL. Measurements and the
-command testbenches are Python (`imprill/`, `benches/`).
+co-simulated through ngspice's d_cosim and a Verilator build of the RTL, and it goes through the
+stock OpenROAD flow on sg13g2_stdcell (`flow/`). A real-number SystemVerilog model
+(`model/`) carries SNDR and harmonics, with its loop fitted to the transistor loop at each corner.
+Measurements and the command testbenches are Python (`imprill/`, `benches/`). The datasheet is
+`doc/datasheet.md`.
 
 ## Sign-off
 
@@ -330,7 +333,7 @@ These targets run outside CI and write records:
 | `make plot` | renders the layout to `doc/integrator1_layout.png` | seconds |
 | `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.md` | about an hour on 6 cores |
 | `make mismatch-run` | the 160-cycle modulator at tt with two mismatch samples | about 40 minutes on 2 cores |
-| `make trim-demo` | the user's trim procedure on the transistor replica at tt | about 50 CPU minutes |
+| `make trim-demo` | the user's trim procedure on the transistor replica at tt (stops part way, see Trim) | about 50 CPU minutes for a whole run |
 | `make model`, `make dwa-bench` | build the model and the DWA bench with Verilator | 10 to 20 s each |
 | `make flow` | the DWA logic through the stock OpenROAD flow, with its slack | about 3 minutes on 2 cores |
 | `make records` | the model's long records and the datasheet's plots, into `doc/model_records.md` | about 10 minutes on 3 cores |
@@ -385,9 +388,10 @@ The user's procedure, at 27 C on the operating supply:
 
 One count changes T by T^2 over the window, which at typical is 0.9 % of T(7) - T(0) at code 7
 and 0.4 % at code 0. `make trim-demo` runs the procedure once on the transistor replica at tt,
-outside CI. On the final replica it has not yet run to the end: under gear integration it
-stopped about 10 us into its 205 us count with "timestep too small", and with the trapezoidal
-rule, which it now uses, only its first 14 us were run (`doc/failures.md`).
+outside CI. It has not yet run to the end on the final replica. With the trapezoidal rule, which
+it now uses, one whole run (at commit 3771ac8, 11 CPU minutes) stopped with "timestep too small"
+on the enable inverter's output after 80 us of the 205 us count at code 0 and after 63 us at
+code 7 (`doc/failures.md`).
 
 The factor 1.028 is the drawn first integrator's own RC over its Rin C1 at tt. The replica
 copies Rin and C1, but the integrator's RC at 1 MHz also holds the op-amp's finite loop gain and

@@ -108,9 +108,9 @@ comparator's noise from .noise, the input-referred noise from .noise (injected a
 sequence with 1/16 of its power in band), and OA2's swing in closed loop.
 
 The transistor loop's sampled response differs from the design table's (2, 3, 4, ...): it reads
-1.57, 2.67, 3.76 at tt and 1.36, 2.51, 3.40 at ss_hot (model bench, nominal runs of `make
-records`). The in-band noise transfer is close to (1 - z^-1)^2, while the out-of-band gain peaks
-near 18 MHz at +10.5 to +14.5 dB against +12 dB at fs/2 for the ideal loop.
+1.57, 2.67, 3.77 at tt and 1.36, 2.51, 3.41 at ss_hot (model bench, nominal runs of `make
+records` at commit 3771ac8). The in-band noise transfer is close to (1 - z^-1)^2, while the out-of-band gain peaks
+near 18 MHz at +10.4 to +14.5 dB against +12 dB at fs/2 for the ideal loop.
 
 ![Noise transfer function](ntf.png)
 
@@ -122,14 +122,24 @@ tone agrees with the transistors within MODEL_AGREEMENT at every corner.
 ## SNDR and spectrum
 
 The table gives the model's SNDR against input level, without mismatch, from `make records`
-(RECORDS_RUN; `doc/model_records.md` has every level). The band is 2.5 MHz, the record 16384
+(at commit 3771ac8; `doc/model_records.md` has every level). The band is 2.5 MHz, the record 16384
 points with a Hann window and the tone at 0.767 MHz.
 
-SNDR_TABLE
+| Input | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| -60 dBFS | 5.0 dB | 3.0 dB | 3.9 dB |
+| -42 dBFS | 24.1 dB | 21.0 dB | 23.1 dB |
+| -30 dBFS | 36.8 dB | 34.5 dB | 34.8 dB |
+| -21 dBFS | 45.1 dB | 44.2 dB | 44.9 dB |
+| -12 dBFS | 54.2 dB | 52.6 dB | 53.2 dB |
+| -6 dBFS | 59.6 dB | 58.5 dB | 59.9 dB |
+| -3 dBFS | 63.1 dB | 61.7 dB | 62.8 dB |
+| 0 dBFS | 51.5 dB | 43.6 dB | 37.7 dB |
 
-Peak SNDR is reached near -3 dBFS. At 0 dBFS the loop overloads (OVERLOAD_TEXT). OA2's clipping
-keeps the loop bounded, and once the input falls back to -6 dBFS it converts again at once
-(`doc/model_records.md`).
+Peak SNDR is reached near -3 dBFS. At 0 dBFS the loop overloads: over a 4096-cycle stretch 31 to 40 % of
+the codes sit at 0 or 7 and SNDR falls to 38 to 44 dB. OA2's clipping keeps the loop bounded,
+and once the input falls back to -6 dBFS no code at either end follows within the next 64 cycles
+after at most 6 cycles (`doc/model_records.md`).
 
 ![SNDR against input level](sndr_vs_level.png)
 
@@ -165,12 +175,12 @@ two thermometer codes (the complement on a wrap), with the pointer registered on
 and THERM held by the comparators' latches across it. No dither is added.
 
 The model shows what DWA buys on the extracted DAC1 array's own mismatch (two tt samples, worst
-unit error 0.54 and 0.45 %, `make records`):
+unit error 0.54 and 0.45 %, `make records` at commit 3771ac8):
 
 | Sample | SNDR, DWA on | SNDR, DWA off | Worst harmonic, DWA on | Worst harmonic, DWA off |
 |---|---|---|---|---|
-| tt sample 1 | 62.3 dB | 59.5 dB | -67.9 dBc (HD3) | -62.2 dBc (HD2) |
-| tt sample 2 | 62.5 dB | 61.0 dB | -71.6 dBc (HD3) | -66.6 dBc (HD3) |
+| tt sample 1 | 63.1 dB | 60.3 dB | -70.5 dBc (HD3) | -62.7 dBc (HD2) |
+| tt sample 2 | 62.8 dB | 60.7 dB | -74.6 dBc (HD3) | -66.6 dBc (HD3) |
 
 With DWA on, the remaining HD3 comes mostly from the comparator offsets, not from DAC1.
 
@@ -184,7 +194,7 @@ retimer's 0.55 ns. The block has 323 cells.
 
 ## Power
 
-Power by block, from `make power` (`benches/power_split.py`) at commit b8b4f38: the loop
+Power by block, from `make power` (`benches/power_split.py`) at commit 3771ac8: the loop
 filter, quantizer, clock buffer and retimer run for 8 periods with a fixed DAC code and the
 comparators clocked, each block on its own supply source, averaged over the last 4 periods. The
 first integrator is extracted. The DWA logic's own power is not simulated here.
@@ -193,13 +203,13 @@ first integrator is extracted. The DWA logic's own power is not simulated here.
 |---|---|---|---|---|
 | First integrator (OA1, DAC1, lift) | 1.79 mW | 1.32 mW | 1.29 mW | 2.44 mW |
 | Second integrator (OA2, DAC2, CM sink) | 1.76 mW | 1.30 mW | 1.27 mW | 2.40 mW |
-| Quantizer, preamps and gain stages (AVDD) | 1.32 mW | 0.93 mW | 0.89 mW | 1.85 mW |
-| Quantizer latches (DVDD) | 0.05 mW | 0.04 mW | 0.03 mW | 0.05 mW |
+| Quantizer, preamps and gain stages (AVDD) | 1.43 mW | 1.03 mW | 0.97 mW | 1.98 mW |
+| Quantizer latches (DVDD) | 0.05 mW | 0.04 mW | 0.03 mW | 0.06 mW |
 | Clock buffer | 0.07 mW | 0.06 mW | 0.06 mW | 0.09 mW |
 | Retimer | 0.02 mW | 0.02 mW | 0.02 mW | 0.03 mW |
 | Reference ladder | 0.01 mW | 0.01 mW | 0.01 mW | 0.01 mW |
 | IBIAS and IDAC currents | 0.04 mW | 0.04 mW | 0.04 mW | 0.05 mW |
-| Total | 5.06 mW | 3.71 mW | 3.60 mW | 6.92 mW |
+| Total | 5.17 mW | 3.81 mW | 3.68 mW | 7.05 mW |
 
 The bias block draws no supply current of its own: its mirrors are fed from the IBIAS and IDAC
 pins. The whole modulator's power in its 160-cycle transistor run is in the performance table,
@@ -220,18 +230,20 @@ half-period delay (Section 3.4), DWA by a pointer adder and the XOR of two therm
 a 4-bit quantizer at 160 MHz and OSR 8 (Section 2). We chose second order at 80 MHz and OSR 16
 for these reasons:
 
-- Stability margin. A third-order single-loop NTF needs its out-of-band gain held down to stay
-  stable, and a 3-bit quantizer gives little room for that. The second-order loop with
-  (1 - z^-1)^2 is free of overload up to 5 of 7 steps (-2.9 dBFS) at any gain of its quantizer,
-  and the fitted transistor loops keep that margin at every corner even though their sampled
-  response is 20 to 32 % below the design table's first sample.
-- One op-amp fewer. Each integrator's op-amp is the largest share of the power (1.8 mW each at
-  tt, power_split) and of the noise budget, and the third integrator would add a third op-amp.
-- Op-amp bandwidth after extraction. At 160 MHz the first op-amp would need an own unity-gain
-  bandwidth of several times the clock in its integrator load. The drawn and extracted first
-  integrator reaches 320 MHz at ss_hot (ugb row, limit 200 MHz), where the schematic gave 347 MHz.
-  That supports an 80 MHz clock with its delay-compensated half-period DAC, but not 160 MHz, so the
-  band is 2.5 MHz at OSR 16 rather than 10 MHz at OSR 8.
+- Stability margin. A third-order single-loop NTF must keep its out-of-band gain low to stay
+  stable, which a 3-bit quantizer leaves little room for. The second-order loop with
+  (1 - z^-1)^2 is free of overload up to 5 of 7 steps (-2.9 dBFS). The loops fitted to the
+  transistors, whose first sample lies 15 to 32 % below the design table's, still convert at
+  -3 dBFS with 60 to 64 dB of SNDR at every corner and sample of the model bench.
+- One op-amp fewer. Each integrator, with its op-amp, DAC and bias, takes about 1.8 mW at tt
+  (power_split), the largest shares of the power, and its op-amp a share of the noise budget. A
+  third integrator would add a third op-amp and DAC.
+- Op-amp bandwidth after extraction. The first op-amp's own unity-gain bandwidth in its
+  integrator load must be at least 200 MHz at the slow corner for an 80 MHz clock, and that
+  requirement grows with the clock. The drawn and extracted first integrator reaches 320 MHz at
+  ss_hot, where the schematic gave 347 MHz. That supports 80 MHz with the half-period DAC delay
+  and its compensation, but not the 160 MHz of the original, so the band is 2.5 MHz at OSR 16
+  rather than 10 MHz at OSR 8.
 
 ## Plots
 

@@ -168,8 +168,11 @@ differential output.
 replica with its footer it stopped near 10 us with "timestep too small", first on node rcen
 (RCEN through 1 kohm) and then, with RCEN driven directly, on the enable inverter's output. The
 same deck with gmin at 1e-10 stopped at the same place, while rshunt at 1 Gohm and the
-trapezoidal rule each ran its first 14 us. The target now uses the trapezoidal rule. A whole run
-of the target on the final replica has not been made yet.
+trapezoidal rule each ran its first 14 us. The target now uses the trapezoidal rule. A later
+whole run with it (commit 3771ac8) got further and still stopped: after 80 us of the count at
+code 0 and after 63 us at code 7, each with "timestep too small" on the enable inverter's output,
+which drives the gate of the 80 um divider switch. The target stays open, and no period from it
+is quoted.
 
 ## The model shifted its window history wrongly
 The first Verilator build of the model disagreed with the plain Python loop on the same
@@ -223,3 +226,14 @@ samples. The quantizer's input grew from about 167 to 280 fF a side, so the loop
 benches now load the second integrator with 285 fF, and the second integrator's phase margin
 with the real quantizer as its load fell by under 1 deg. The second-stage pair now adds about as
 much offset as the inputs, and would be the next step if more margin is needed.
+
+## A SEL bit lost in the co-simulation at ff_cold
+The rehearsal of CI at commit 3771ac8 stopped the modulator bench at ff_cold with one selection
+error in cycle 59: THERM held a count of 4 from 0.31 ns after the edge, but SEL ended on cells 2,
+3 and 5, which no state of the logic gives, so one bit's change never arrived. THERM was clean,
+with no glitch. The new comparator decides within 0.40 ns at ff_cold, so THERM moves right after
+the clock edge, where ngspice rejects time steps. We think d_cosim cannot take its Verilator
+state back when a step is rejected, and that an output event posted from such a step was lost.
+The bench now puts the logic's 3.2 ns in the input bridge and gives d_cosim 10 ps, so the
+Verilator model runs 3.2 ns after THERM and CLK move, when the comparators are quiet. SEL reaches
+the retimer at the same time as before.
