@@ -170,8 +170,9 @@ the model.
      - Benches time one period at codes 0 and 7 only, each from an initial condition at the lower
        threshold, with interpolated crossings. The user's count of RCOUT over a CLK window runs
        once, outside CI.
-     - The README records each bench's CPU time at tt and CI's wall time. ``make trim-demo`` runs
-       the user's procedure on transistors at tt.
+     - The README records each bench's CPU time at tt and CI's wall time. The model bench's block
+       simulations take 49 to 83 CPU s and its pulse response 104 to 113 s. ``make trim-demo``
+       runs the user's procedure on transistors at tt, and has not yet run to its end.
    * - R12
      - Comparing the model with every error source off against the ideal loop within 0.5 dB fails
        a correct model, because the sampled loop at a slow corner differs from (2, -1).

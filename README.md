@@ -28,9 +28,9 @@ Measurements and the command testbenches are Python (`imprill/`, `benches/`). Th
 
 The project is judged by `signoff`, a sign-off command installed on the build machine, which this
 project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. While parts of the specification are still missing, the verdict is SIGNOFF OPEN, and
-`signoff/pending` lists every row, cell and fault that is not met or not built yet, each with its
-reason. Two configurations are run:
+off. A row, cell or fault that is not met or not built yet stands in `signoff/pending` with its
+reason, and the verdict is then SIGNOFF OPEN. The list is empty now, and both configurations end
+SIGNOFF PASS in the rehearsal of the Results section. Two configurations are run:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -50,64 +50,79 @@ says that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `dwa_pointer_stuck` | the DWA pointer never advances | the logic's co-simulation test |
-| `miller_one_side` | both Miller capacitors on OUTP, none on OUTN | int2_phase_margin (14 deg at tt) |
+| `miller_one_side` | both Miller capacitors on OUTP, none on OUTN | int2_phase_margin (8.1 to 14.1 deg) |
 | `dac1_bias_on_dummies` | the DAC1 bias bus drawn across the end dummies, shorting VBD to AVSS | LVS of integrator1 |
-| `rz_doubled` | both delay-compensation resistors Rz drawn at twice their length | the sndr row, through the model's loop fitted to the transistor pulse response |
+| `rz_doubled` | both delay-compensation resistors Rz drawn at twice their length | the sndr row through the model's loop fitted to the transistor pulse response (34.0 to 51.8 dB at ss_hot and ss_cold) |
 
 ## Results
 
 Unless a row says otherwise, the figures come from one rehearsal of `.ci/run` in a clean clone
-beside a copy of the shared documents, with an empty HOME, at commit 9b01101 (SIGNOFF OPEN, every
-failing item on `signoff/pending`). The machine was running other simulations at the same time.
-"Extracted" means the drawn first integrator with its extracted capacitance and every other
-block as schematic, which is what every bench simulates now. "Schematic" means that the bench
-does not use the first integrator. No figure below comes from a model.
+beside a copy of the shared documents, with an empty HOME, at commit 4292120. It exited 0, and
+both configurations ended SIGNOFF PASS. "Extracted" means
+the drawn first integrator with its extracted capacitance and every other block as schematic,
+which is what every transistor bench simulates. "Schematic" means that the bench does not use
+the first integrator. "Model" means the real-number model run with the parameters that the model
+bench measured on those transistors at the same corner and sample.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| In-band tone, -3 dBFS at 1.25 MHz (function_tt, function) | -3.5 to -2.5 dBFS at tt, -4 to -2 elsewhere | -3.28 | -3.07 | -2.90 | -3.28 | modulator, extracted |
-| Power | at most 16 mW at tt | 5.15 | 3.77 | 3.68 | 7.02 | modulator, extracted |
-| Start-up from the supply ramp | at most 400 ns | 175 | 231 | 253 | 137 | modulator, extracted |
+| In-band tone, -3 dBFS at 1.25 MHz (function_tt, function) | -3.5 to -2.5 dBFS at tt, -4 to -2 elsewhere | -3.27 | -3.07 | -2.91 | -3.28 | modulator, extracted |
+| Model tone against the transistors (model_agreement) | at most 0.5 dB | 0.041 | 0.010 | 0.013 | 0.025 | modulator, model and extracted |
+| Power | at most 16 mW at tt | 5.27 | 3.87 | 3.77 | 7.17 | modulator, extracted |
+| Start-up from the supply ramp | at most 400 ns | 175 | 235 | 253 | 137 | modulator, extracted |
+| Peak SNDR at -3 dBFS, worst of 5 samples (sndr) | at least 55 dB at ss | 62.2 | 59.95 | 61.5 | 63.0 | model |
+| Largest in-band harmonic, DWA on, worst of 5 samples (harmonic) | at most -65 dBc | -68.5 | -65.4 | -67.8 | -70.2 | model, DAC1 errors from the extracted array |
 | OA1 unity-gain bandwidth in its integrator load (ugb) | at least 200 MHz at ss | 461 | 320 | 467 | 689 | int1_loop, extracted |
 | First integrator phase margin | at least 45 deg | 54.7 | 61.6 | 55.7 | 46.8 | int1_loop, extracted |
 | First integrator CM phase margin | at least 45 deg | 64.2 | 60.5 | 62.0 | 66.1 | int1_loop, extracted |
-| Second integrator phase margin | at least 45 deg | 58.7 | 60.8 | 62.6 | 56.3 | int2_loop, extracted |
-| Second integrator CM phase margin | at least 45 deg | 75.8 | 72.7 | 73.7 | 77.5 | int2_loop, extracted |
+| Second integrator phase margin | at least 45 deg | 57.9 | 60.0 | 61.8 | 55.5 | int2_loop, extracted |
+| Second integrator CM phase margin | at least 45 deg | 75.4 | 72.3 | 73.3 | 77.0 | int2_loop, extracted |
 | Input-referred noise, 1 kHz to 2.5 MHz at 85 C | at most 80 uVrms | 66.3 | 70.3 | as ss_hot | 62.2 | noise, extracted, estimate from .noise |
 | The same at the corner's own temperature (information) | | 61.4 | 70.3 | 60.4 | 53.7 | noise, extracted, estimate from .noise |
-| Comparator delay, worst of seven | at most 2 ns at ss | 0.64 | 0.99 | 1.06 | 0.46 | comparator, schematic |
+| Comparator delay, worst of seven | at most 2 ns at ss | 0.58 | 0.95 | 0.98 | 0.40 | comparator, schematic |
 | RC error after trim, worst of -40, 27 and 85 C | at most 7 % | 4.85 | 5.00 | 5.00 | 3.54 | rc_trim, extracted |
-| Replica against the first integrator's own RC (replica_error) | at most 1.5 % | 0.41 | 0.46 | 0.46 | 0.26 | rc_trim, extracted, final replica (see below) |
-| Worst comparator offset of seven, 5 samples (comparator_offset) | at most 21 mV | 15.4 | 16.1 | 14.9 | 14.9 | comparator_offset, schematic |
+| Replica against the first integrator's own RC (replica_error) | at most 1.5 % | 0.41 | 0.46 | 0.46 | 0.26 | rc_trim, extracted |
+| Worst comparator offset of seven, 5 samples (comparator_offset) | at most 21 mV | 12.4 | 13.0 | 12.0 | 12.0 | comparator_offset, schematic |
 | Worst DAC1 unit-current error of seven, 5 samples (dac1_mismatch) | at most 1.5 % | 0.54 | 0.52 | 0.72 | 0.70 | dac1_match, extracted |
-| Replica error, 5 samples (replica_mismatch) | at most 1.5 % | 0.67 | 0.76 | 0.76 | 0.50 | rc_trim, extracted, final replica (see below) |
-| Peak SNDR, harmonics, model agreement | | | | | | model not built |
+| Replica error, 5 samples (replica_mismatch) | at most 1.5 % | 0.67 | | | | rc_trim, extracted |
 
-After the rehearsal the replica got a footer switch against leakage with RCEN low, and the
-benches tie RCEN to its level (`doc/failures.md`). The two replica rows above, and the RC error
-row, which did not move, come from one `signoff sim signoff/imprill.toml rc_trim` at the four
-corners on that final circuit. The replica_mismatch row is judged at tt, and the other corners
-were drawn in that run for information.
+The sndr row is judged at ss_hot and ss_cold, and the harmonic row at every corner; the model
+bench runs at each corner with 5 samples, and the table gives the worst sample. The stretch row
+of 60 dB is missed at one sample, ss_hot sample 1 (59.95 dB), and met at the other 19. At that
+sample, removing one error source at a time gains 1.6 dB for the DAC1 element errors, 1.4 dB for
+the comparator offsets, 1.2 dB for the op-amps' finite gain, 1.1 dB for the loop shape, 0.8 dB
+for the thermal noise and 0.6 dB for the comparator noise. Each removal also changes the
+quantization pattern, so these gains scatter by about 1 dB and rank the sources only roughly.
+
+| Logic row | Limit | Figure | Bench |
+|---|---|---|---|
+| dwa_bench | 0 failures | 0 over 4900 cycles | Verilator, around the model |
+| dwa_reset | 0 unknown outputs | 0 over 16 release phases | Icarus |
+| dwa_route | 0 violations | 0 | stock OpenROAD flow |
+| dwa_setup_slow, dwa_hold_slow | at least 0 | 0.402 ns, 0.299 ns | slow Liberty, 5 % derate |
+| dwa_setup_fast, dwa_hold_fast | at least 0 | 2.329 ns, 0.126 ns | fast Liberty, 5 % derate |
 
 The extracted ugb is the one that `signoff run signoff/integrator1.toml` judges, in the same
 rehearsal, where DRC found no error and LVS matched. Against the schematic with its old wire
 estimates, extraction lowered ugb from 347 to 320 MHz at ss_hot and the first integrator's margin
-from 47.0 to 46.8 deg at ff_cold. The tone at ss_cold moved from -3.20 to -2.90 dBFS.
+from 47.0 to 46.8 deg at ff_cold.
 
 The modulator bench also prints, at every corner, `dwa_errors` and `dout_errors` (0 in every run
 above, and the bench gives no figure otherwise), the peak single-ended swing of each integrator
-(0.20, 0.22, 0.23 and 0.21 V for OA1, 0.17, 0.27, 0.26 and 0.20 V for OA2, in the corner order of
+(0.19, 0.27, 0.25 and 0.20 V for OA1, 0.16, 0.33, 0.26 and 0.19 V for OA2, in the corner order of
 the table), the trim code that the replica gave (3 at tt, 0 at both ss corners, 6 at ff_cold),
-the highest RCOUT level (under 5 mV) and the replica's supply current with RCEN low (78, 191, 4
-and 29 nA). The noise bench splits the total by contributor; at tt and 85 C these are DAC1 43.4,
-OA1 34.0, Rin 30.2, second stage 14.9, lift 10.1 and bias 9.9 uVrms (noise, extracted, a
-`signoff sim` run at tt).
+the highest RCOUT level (under 5 mV), the replica's supply current with RCEN low (17, 20, 3 and
+22 nA), and the model's own tone and loop fit. The fit's residual is 0.05 to 0.10 % of the
+largest sample at every corner. The noise bench splits the total by contributor; at tt and 85 C
+these are DAC1 43.4, OA1 34.0, Rin 30.2, second stage 14.9, lift 10.1 and bias 9.9 uVrms (noise,
+extracted, a `signoff sim` run at tt before the comparator's input grew, which loads the second
+integrator only).
 
 ### Whole modulator with mismatch
 
 `make mismatch-run` runs the 160-cycle modulator at tt with mismatch drawn, the first integrator
 extracted. signoff draws at least two samples, so both are recorded (one `make mismatch-run`,
-at commit 9b01101):
+at commit 9b01101, with the first comparator and before the model; not rerun since):
 
 | Sample | Tone, dBFS | dwa_errors | OA1 swing, V | OA2 swing, V | Trim code |
 |---|---|---|---|---|---|
@@ -123,14 +138,16 @@ at commit 9b01101):
 | comparator | about 190 s | `signoff sim` at a crossed corner |
 | comparator_offset, dac1_match | 6 to 7 s and 2 s a sample | `signoff sim` |
 | rc_trim | about 25 s a run, 11 to 13 s of it the replica search | `signoff sim`, extracted |
-| modulator, 160 cycles | 2198 s (tt), 2134 to 2469 s at the other corners | the rehearsal above |
+| model | 146 to 171 s a sample at tt, 150 to 214 s at the other corners; the pulse response 104 to 113 s of it, the block simulations 49 to 83 s, the 8 model runs about 1 s | `signoff sim signoff/imprill.toml model`, at commit 64149a1 |
+| modulator, 160 cycles | 1553 s of transient at tt, 1531 to 1639 s at the other corners, then 112 to 155 s for the model's characterisation | the rehearsal above |
+| dwa_flow | about 3 minutes | `signoff sim` in a clean clone |
+| dwa_bench, dwa_reset | under 2 s each, and 12 s to build the bench | `signoff sim` |
 
-The 160-cycle run stays over its budget of 10 minutes a corner. With the first integrator
-extracted and the replica on the block it took 2134 to 2469 s of CPU in the rehearsal, on a
-machine running 12 to 15 simulations at once. The step limit is now 200 ps, which saved 22 % on
-the schematic, and `doc/failures.md` lists the variants tried. The rehearsal's spec check took
-52 minutes of wall time on 8 cores with that load, the faults 46 s, and the whole `.ci/run`
-54 minutes.
+The 160-cycle run stays over its budget of 10 minutes a corner: 1531 to 1639 s of CPU in the
+rehearsal, with the first integrator extracted and the replica on the block. The step limit is
+200 ps, which saved 22 % on the schematic, and `doc/failures.md` lists the variants tried. The
+rehearsal's spec check took 39 minutes of wall time on 8 cores, the faults 13 minutes, and the
+whole `.ci/run` 54 minutes.
 
 ## Drawn first integrator
 
@@ -172,18 +189,20 @@ the sigma budget of its block:
 
 The comparator offset includes the ladder's mismatch, because each threshold is taken from the
 VREFP and VREFN pins, and excludes the latch. With no mismatch drawn both the offset and the DAC
-figures read 0.000, and two draws differ sample by sample. At tt with the schematic (first
-`signoff sim` runs of the two benches):
+figures read 0.000, and two draws differ sample by sample. At tt (`signoff sim` runs of the two
+benches; the offsets with the comparator's 8u/1u input devices at commit 4292120, the DAC1
+currents from the schematic before the core was drawn):
 
 | Draw | offset_mv, samples 1 to 5 | dac1_error_pct, samples 1 to 5 |
 |---|---|---|
-| default seeds | 11.96, 12.77, 13.59, 15.44, 8.15 | 0.70, 0.53, 0.25, 0.60, 0.41 |
-| `--seed 2` | 9.82, 8.72, 6.70, 15.26, 5.44 | 0.49, 0.50, 0.25, 0.33, 0.42 |
+| default seeds | 11.22, 11.18, 11.38, 12.45, 6.85 | 0.70, 0.53, 0.25, 0.60, 0.41 |
+| `--seed 2` | 7.46, 7.30, 5.87, 12.27, 5.35 | 0.49, 0.50, 0.25, 0.33, 0.42 |
 
-The 35 offsets at tt have a pooled sigma of 6.2 mV, and the DAC1 unit currents a sigma of about
-0.3 % (0.38 % at ss_cold). The replica reads 0.41 % from the integrator's own RC at tt without
-mismatch, and 0.48, 0.46, 0.39, 0.67 and 0.23 % over the five samples (rc_trim, extracted, final
-replica). The rows in the results table above come from the rehearsal's own samples.
+The 35 offsets at tt have a pooled sigma of 5.4 mV (6.2 mV with the first comparator's 4u/1u
+input devices), and the DAC1 unit currents a sigma of about 0.3 % (0.38 % at ss_cold). The
+replica reads 0.41 % from the integrator's own RC at tt without mismatch, and 0.48, 0.46, 0.39,
+0.67 and 0.23 % over the five samples (rc_trim, extracted, final replica). The rows in the
+results table above come from the rehearsal's own samples.
 
 ## Crossed corners
 
@@ -199,8 +218,9 @@ CM margin of 51.2 deg (ss_passives_best), ugb 398 MHz (ss_passives_best), noise 
 mended, each in `doc/failures.md`: a stiff RCEN node in the trim search, the trim bench's
 common-mode window under mismatch, and the replica's leakage with RCEN low at ff_hot_low, which
 made the modulator bench refuse its run until a footer switch was added (rerun there after the
-fix). The only row that the table lists as not met is the model's agreement, which waits for the
-model.
+fix). The record predates the model and the comparator's 8u/1u input devices, and was not
+rerun after them, so it holds no model agreement and its comparator figures are those of the
+first comparator.
 
 ## Real-number model
 

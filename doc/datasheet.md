@@ -68,7 +68,7 @@ The DWA logic (`rtl/dwa.sv`, synthesised to sg13g2_stdcell) has the ports below.
 | IBIAS | 20 uA, made as a fixed voltage across an rppd resistor |
 | IDAC | 14.3 uA, made as a fixed voltage across an rppd resistor, so the DAC currents follow 1/R |
 | Input common mode | 0.6 V |
-| Full scale | 0.8 V peak differential; the loop is free of overload up to -2.9 dBFS |
+| Full scale | 0.8 V peak differential; the ideal loop is free of overload up to -2.9 dBFS |
 | Source impedance | 50 ohm per side, as in every testbench |
 
 ## Performance
@@ -79,7 +79,31 @@ simulates. "Schematic" means that the bench does not use the first integrator. "
 real-number model of the next section, run with the parameters that the model bench measures on
 the extracted transistors at the same corner and mismatch sample.
 
-PERFORMANCE_TABLE
+Every figure below comes from one rehearsal of the project's CI (`signoff run` on
+`signoff/imprill.toml` and `signoff/integrator1.toml`) at commit 4292120, unless its row names
+another run. Model figures are the worst of 5 fixed-seed mismatch samples at each corner.
+
+| Parameter | Condition | Value | Limit | Corner | Source |
+|---|---|---|---|---|---|
+| Peak SNDR | -3 dBFS, 0.767 MHz, 2.5 MHz band | 59.95 dB | at least 55 dB | ss_hot (61.5 dB at ss_cold) | model |
+| Peak SNDR | the same | 62.2 dB, 63.0 dB | | tt, ff_cold | model |
+| Largest in-band harmonic | -3 dBFS, DWA on, DAC1 errors of the extracted array | -65.4 dBc (HD3) | at most -65 dBc | ss_hot (-68.5 tt, -67.8 ss_cold, -70.2 ff_cold) | model |
+| In-band tone | -3 dBFS, 1.25 MHz, 128 cycles | -3.27 dBFS | -3.5 to -2.5 dBFS | tt | extracted |
+| In-band tone | the same | -3.07, -2.91, -3.28 dBFS | -4 to -2 dBFS | ss_hot, ss_cold, ff_cold | extracted |
+| Model against transistors | in-band tone on the same 160-cycle stimulus | 0.010 to 0.041 dB | at most 0.5 dB | every corner | model and extracted |
+| Power | converting at -3 dBFS | 5.27 mW | at most 16 mW | tt | extracted |
+| Power | the same | 3.87, 3.77, 7.17 mW | | ss_hot, ss_cold, ff_cold | extracted |
+| Start-up | from the supply ramp until both integrators hold their common mode | 253 ns | at most 400 ns | ss_cold (137 to 235 ns elsewhere) | extracted |
+| Input-referred noise | 1 kHz to 2.5 MHz, 85 C, DAC at a fixed code | 70.3 uVrms | at most 80 uVrms | ss_hot (66.3 tt, 62.2 ff_cold) | extracted, estimate from .noise |
+| OA1 unity-gain bandwidth | in its integrator load | 320 MHz | at least 200 MHz | ss_hot (467 MHz ss_cold) | extracted |
+| Phase margin, first integrator | differential, common mode | 46.8 deg, 60.5 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
+| Phase margin, second integrator | differential, common mode | 55.5 deg, 72.3 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
+| Comparator delay | clock edge to valid THERM, worst of seven | 0.98 ns | at most 2 ns | ss_cold (0.95 ns ss_hot) | schematic |
+| Integrator RC error | code chosen at 27 C, -40 to 85 C | 5.0 % | at most 7 % | ss_hot, ss_cold | extracted |
+| Replica against the integrator's RC | codes 0 and 7, 27 C | 0.46 % | at most 1.5 % | ss_hot, ss_cold | extracted |
+| DWA logic, THERM to SEL | slow Liberty, 5 % derate | setup slack 0.402 ns | at least 0 | 1.08 V, 125 C | stock OpenROAD flow |
+| DWA logic | routed | 0 violations, 323 cells | 0 | | stock OpenROAD flow |
+| Drawn first integrator | DRC, LVS | 0 errors, matched | | | KLayout deck of the kit, LVS |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient.
@@ -108,16 +132,18 @@ comparator's noise from .noise, the input-referred noise from .noise (injected a
 sequence with 1/16 of its power in band), and OA2's swing in closed loop.
 
 The transistor loop's sampled response differs from the design table's (2, 3, 4, ...): it reads
-1.57, 2.67, 3.77 at tt and 1.36, 2.51, 3.41 at ss_hot (model bench, nominal runs of `make
-records` at commit 3771ac8). The in-band noise transfer is close to (1 - z^-1)^2, while the out-of-band gain peaks
-near 18 MHz at +10.4 to +14.5 dB against +12 dB at fs/2 for the ideal loop.
+1.57, 2.67, 3.77 at tt and 1.36, 2.51, 3.41 at ss_hot (model bench, nominal runs of
+`make records` at commit 3771ac8). The in-band noise transfer stays close to (1 - z^-1)^2,
+while the out-of-band gain peaks near 18 MHz at +10.4 to +14.5 dB, against +12 dB at fs/2 for
+the ideal loop.
 
 ![Noise transfer function](ntf.png)
 
-With every error source off the model gives the same decisions as a plain direct-form loop on the
-same coefficients, and with the ideal coefficients the same as the textbook loop with NTF
-(1 - z^-1)^2 (`tests/test_model.py`). On the modulator bench's own 160-cycle stimulus its in-band
-tone agrees with the transistors within MODEL_AGREEMENT at every corner.
+With every error source off the model agrees with a plain direct-form loop on the same
+coefficients, and with the ideal coefficients with the textbook loop with NTF (1 - z^-1)^2, each
+within 0.05 dB of SNDR and tone (`tests/test_model.py`; the runs here gave identical decisions). On the modulator bench's own 160-cycle stimulus its in-band
+tone agrees with the transistors within 0.010 to 0.041 dB at the four corners (model_agreement,
+limit 0.5 dB).
 
 ## SNDR and spectrum
 
@@ -162,7 +188,8 @@ AVDD. At 27 C on the operating supply:
 
 The integrator RC then stays within 5.0 % of nominal from -40 to 85 C at every corner (rc_trim,
 limit 7 %), and the replica's estimate lies within 0.46 % of the integrator's own RC without
-mismatch and 0.76 % over 5 mismatch samples (limit 1.5 %).
+mismatch and 0.67 % over 5 mismatch samples at tt (limit 1.5 %), in the CI rehearsal at commit
+4292120.
 
 ## Data-weighted averaging
 
@@ -217,7 +244,30 @@ and the power row (limit 16 mW at tt) is judged there.
 
 ## Mismatch
 
-MISMATCH_SECTION
+Mismatch is drawn with the kit's mismatch models and fixed seeds (5 samples a corner). Matched
+devices are separate instances, and the DAC1 cells are split into halves placed in common
+centroid with dummies. The worst element of each sample, from the CI rehearsal at commit
+4292120:
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Worst comparator offset of seven | 21 mV (3 x 7 mV) | 12.4 mV | 13.0 mV | 12.0 mV | 12.0 mV | schematic |
+| Worst DAC1 unit-current error of seven | 1.5 % (3 x 0.5 %) | 0.54 % | 0.52 % | 0.72 % | 0.70 % | extracted |
+| Replica against the integrator's RC | 1.5 % | 0.67 % | | | | extracted |
+| Largest in-band harmonic | -65 dBc | -68.5 dBc | -65.4 dBc | -67.8 dBc | -70.2 dBc | model |
+| Peak SNDR | 55 dB at ss | 62.2 dB | 59.95 dB | 61.5 dB | 63.0 dB | model |
+
+The 35 comparator offsets at tt have a pooled sigma of 5.4 mV, and the DAC1 unit currents about
+0.3 %. At the worst ss_hot sample the model reads HD3 of -65.4 dBc, -70.8 dBc with the
+comparator offsets removed and -68.5 dBc with the DAC1 errors removed, so both sources count
+there, the offsets the more (a run of the model on that sample's parameters).
+
+At ss_hot sample 1 the SNDR of 59.95 dB falls 0.05 dB short of the 60 dB stretch goal. Removing
+one error source at a time there gains 1.6 dB for the DAC1 element errors, 1.4 dB for the
+comparator offsets, 1.2 dB for the op-amps' finite gain, 1.1 dB for the loop shape, 0.8 dB for
+the thermal noise and 0.6 dB for the comparator noise. Each removal also changes the
+quantization pattern, so these gains scatter by about 1 dB, and no single source limits that
+sample.
 
 ## Against the third-order, OSR-8 original
 
