@@ -171,8 +171,10 @@ same deck with gmin at 1e-10 stopped at the same place, while rshunt at 1 Gohm a
 trapezoidal rule each ran its first 14 us. The target now uses the trapezoidal rule. A later
 whole run with it (commit 3771ac8) got further and still stopped: after 80 us of the count at
 code 0 and after 63 us at code 7, each with "timestep too small" on the enable inverter's output,
-which drives the gate of the 80 um divider switch. The target stays open, and no period from it
-is quoted.
+which drives the gate of the 80 um divider switch. Two more settings were tried on the same
+commit and stopped earlier on the same node: the trapezoidal rule with xmu 0.3 after 17 us, and
+gear of order 2 with reltol 1e-3 after 5 us. The target stays open, and no period from it is
+quoted.
 
 ## The model shifted its window history wrongly
 The first Verilator build of the model disagreed with the plain Python loop on the same
