@@ -22,7 +22,6 @@ INPUT_PULSES = ((3, 1.0), (5, 1.0))   # (window, DAC units)
 SAMPLES = 10                          # rising edges read from the DAC pulse on
 SEL_DELAY = 2e-9                      # SEL changes after each rising edge, as THERM does
 EDGE = 50e-12
-INTEGRATOR_VG = 0.30                  # virtual-ground level of both integrators
 MAX_STEP = 50e-12
 DRIFT_LIMIT = 1e-4                    # V, largest move of either integrator before the pulse
 
@@ -99,7 +98,7 @@ Rsrcn srcn inn 50"""
 
 
 def pulse_deck(env, code):
-    """The loop filter as built, SEL driven from the bench, with the DAC pulse and the input pulse."""
+    """The loop filter as built, SEL driven from the bench, with the DAC pulse and the input pulses."""
     period = deck.PERIOD
     dvdd = env["dvdd"]
     stop = (PULSE_WINDOW + SAMPLES + 0.6) * period
@@ -118,7 +117,7 @@ def pulse_deck(env, code):
     # The master latch of each retimer flop holds at the operating point with CLK low. A
     # nodeset left every flop high, so the masters start from the state that SEL gives them.
     initial = " ".join(f"v(xretime.xbit{cell}.master)={0 if levels[cell][0] else dvdd:g}" for cell in range(7))
-    saved = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", f"v(selq{PULSE_CELL})", "v(servo)"]
+    saved = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", f"v(selq{PULSE_CELL})"]
     return f"""* loop filter pulse response
 {loop_filter_header(env)}
 
@@ -207,7 +206,7 @@ class Loop:
     p2: float
     input_gain: float
     residual_pct: float
-    response: np.ndarray   # measured quantizer-input response to the DAC pulse, half-steps per DAC unit
+    response: np.ndarray   # measured quantizer-input samples against t = 0, half-steps
     fitted: np.ndarray
 
 
@@ -235,9 +234,9 @@ def drives(length):
 
 
 def fit(first, second, p1, p2):
-    """Coefficients of the model's two paths from the sampled responses (volts, edges 1 ..).
+    """Coefficients of the model's two paths from the sampled responses (volts, edges 0 ..).
 
-    The first integrator's response to the DAC pulse and to the input pulse gives the input
+    The first integrator's response to the DAC pulse and to the input pulses gives the input
     gain. With the poles fixed from the op-amps' gain, the quantizer-input response is then
     linear in the five numerator terms.
     """

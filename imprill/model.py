@@ -91,8 +91,7 @@ def read_parameters(path):
             values[name] = float(text)
         except ValueError as error:
             raise ModelError(f"parameter {name} has no number: {text!r}") from error
-    needed = ["b1", "b2", "b3", "e1", "e2", "p1", "p2", "input_gain", "swing", "comparator_sigma",
-              "input_sigma", "seed"] + [f"unit_error{k}" for k in range(7)] + [f"offset{k}" for k in range(7)]
+    needed = [argument[1:].split("=", 1)[0] for argument in Parameters().plusargs()]
     missing = [name for name in needed if name not in values]
     if missing:
         raise ModelError("parameter file lacks " + ", ".join(missing))
