@@ -58,7 +58,9 @@ says that it is a deliberate test bug.
 
 Unless a row says otherwise, the figures come from one rehearsal of `.ci/run` in a clean clone
 beside a copy of the shared documents, with an empty HOME, at commit 4292120. It exited 0, and
-both configurations ended SIGNOFF PASS. "Extracted" means
+both configurations ended SIGNOFF PASS. A second rehearsal, the same way at commit d4e6de2
+(which dropped an unused saved node and tidied docstrings), printed the same spec table to the
+last digit and also ended SIGNOFF PASS twice, in 48 minutes. "Extracted" means
 the drawn first integrator with its extracted capacitance and every other block as schematic,
 which is what every transistor bench simulates. "Schematic" means that the bench does not use
 the first integrator. "Model" means the real-number model run with the parameters that the model
@@ -104,8 +106,9 @@ quantization pattern, so these gains scatter by about 1 dB and rank the sources 
 
 The extracted ugb is the one that `signoff run signoff/integrator1.toml` judges, in the same
 rehearsal, where DRC found no error and LVS matched. Against the schematic with its old wire
-estimates, extraction lowered ugb from 347 to 320 MHz at ss_hot and the first integrator's margin
-from 47.0 to 46.8 deg at ff_cold.
+estimates (the last CI run before the core was drawn, recorded here at commit 344883c),
+extraction lowered ugb from 347 to 320 MHz at ss_hot and the first integrator's margin from 47.0
+to 46.8 deg at ff_cold.
 
 The modulator bench also prints, at every corner, `dwa_errors` and `dout_errors` (0 in every run
 above, and the bench gives no figure otherwise), the peak single-ended swing of each integrator
@@ -170,7 +173,8 @@ kit's PCells one at a time and wires them with plain rectangles (`make layout`, 
   (`xoa_ncms`) carry non-pin labels, so the benches can probe them in the extracted netlist and
   under a layout fault.
 
-The extraction is capacitance only, 1001 fF of wiring in all. The first integrator's schematic
+The extraction is capacitance only, 1001 fF of wiring in all (`signoff extract` at commit
+d4e6de2, the sum of its capacitors). The first integrator's schematic
 has no wire estimates, since LVS refuses ideal elements, and the second integrator keeps its
 own (`spice/integrator2.sp`).
 

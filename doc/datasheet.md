@@ -213,7 +213,8 @@ With DWA on, the remaining HD3 comes mostly from the comparator offsets, not fro
 
 The logic closes timing in the stock OpenROAD flow with sg13g2_stdcell: routed with no violation,
 setup slack 0.402 ns and hold slack 0.299 ns at the slow Liberty corner (1.08 V, 125 C), 2.329
-and 0.126 ns at the fast one (1.32 V, -40 C), with a 5 % derate (dwa_flow). THERM to SEL takes
+and 0.126 ns at the fast one (1.32 V, -40 C), with a 5 % derate (dwa_flow, CI rehearsal at
+commit 4292120). THERM to SEL takes
 3.30 ns at the slow corner against the 3.7 ns left of the half period after THERM's 2 ns and the
 retimer's 0.55 ns. The block has 323 cells.
 
@@ -286,14 +287,15 @@ for these reasons:
   transistors, whose first sample lies 15 to 32 % below the design table's, still convert at
   -3 dBFS with 60 to 64 dB of SNDR at every corner and sample of the model bench.
 - One op-amp fewer. Each integrator, with its op-amp, DAC and bias, takes about 1.8 mW at tt
-  (power_split), the largest shares of the power, and its op-amp a share of the noise budget. A
+  (`make power` at commit 3771ac8, extracted), the largest shares of the power, and its op-amp a share of the noise budget. A
   third integrator would add a third op-amp and DAC.
 - Op-amp bandwidth after extraction. The first op-amp's own unity-gain bandwidth in its
   integrator load must be at least 200 MHz at the slow corner for an 80 MHz clock, and that
   requirement grows with the clock. The drawn and extracted first integrator reaches 320 MHz at
-  ss_hot, where the schematic gave 347 MHz. That supports 80 MHz with the half-period DAC delay
-  and its compensation, but not the 160 MHz of the original, so the band is 2.5 MHz at OSR 16
-  rather than 10 MHz at OSR 8.
+  ss_hot (CI rehearsal at commit 4292120), where the schematic with wire estimates gave 347 MHz
+  (the last CI run before the core was drawn, recorded in the README at commit 344883c). That
+  supports 80 MHz with the half-period DAC delay and its compensation, but not the 160 MHz of
+  the original, so the band is 2.5 MHz at OSR 16 rather than 10 MHz at OSR 8.
 
 ## Plots
 
