@@ -73,20 +73,24 @@ doc/integrator1_layout.png: build/gds/integrator1.gds layout/plot.py
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim trim-demo pytest signoff test crossed mismatch-run records power clean
-all: cosim model
+.PHONY: all build sim trim-demo pytest signoff test crossed mismatch-run records power clean
+all: build
 
-sim: cosim
+# Everything that a bench needs: the co-simulation library, the model, the DWA bench and the
+# drawn first integrator. sim and test share it, so CI builds what sim runs.
+build: cosim model dwa-bench layout
+
+sim: build
 	signoff sim signoff/imprill.toml modulator --corner tt
 
 # The user's trim procedure on the transistor replica at tt, about 50 CPU minutes
 trim-demo:
 	signoff sim offline/trim_demo.toml trim_demo --corner tt
 
-pytest: cosim model
+pytest: build
 	$(PYTHON) -m pytest -q
 
-signoff: cosim model dwa-bench layout
+signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -4,6 +4,8 @@ import resource
 import sys
 import time
 
+import numpy as np
+
 from imprill import characterise, deck, loop, measure, model, spectrum
 
 RECORD = 16384
@@ -11,6 +13,12 @@ SETTLE = 512
 TONE_BIN = 157              # 0.767 MHz, prime, so that HD2 and HD3 fall in the 2.5 MHz band
 BAND_BIN = 512              # 2.5 MHz
 INPUT_DBFS = -3.0
+OVERLOAD_STEP = 0.25        # dB, from INPUT_DBFS up to full scale
+OVERLOAD_DROP = 3.0         # dB of SNDR below its value at INPUT_DBFS
+
+
+def stimulus(dbfs):
+    return model.sine_windows(7 * 10 ** (dbfs / 20), TONE_BIN, RECORD, RECORD + SETTLE)
 
 
 def figures(counts):
@@ -30,13 +38,20 @@ def main():
     found = characterise.characterise(env)
     parameters = found.parameters
 
-    stimulus = model.sine_windows(7 * 10 ** (INPUT_DBFS / 20), TONE_BIN, RECORD, RECORD + SETTLE)
-    result = figures(model.run(parameters, stimulus, folder=env["dir"]))
+    result = figures(model.run(parameters, stimulus(INPUT_DBFS), folder=env["dir"]))
+
+    # OVERLOAD
+    steps = int(round(-INPUT_DBFS / OVERLOAD_STEP))
+    sweep = INPUT_DBFS + OVERLOAD_STEP * np.arange(steps + 1)
+    sweep_sndr = [result["sndr_db"]] + [figures(model.run(parameters, stimulus(level), folder=env["dir"]))["sndr_db"]
+                                        for level in sweep[1:]]
+    result["overload_dbfs"] = model.overload_level(sweep, sweep_sndr, result["sndr_db"], OVERLOAD_DROP)
+    result["fullscale_sndr_db"] = sweep_sndr[-1]
 
     # Each error source removed alone; the limiting one gains the most
     gains = {}
     for source in model.ERROR_SOURCES:
-        alone = figures(model.run(parameters.without(source), stimulus, folder=env["dir"]))
+        alone = figures(model.run(parameters.without(source), stimulus(INPUT_DBFS), folder=env["dir"]))
         gains[source] = alone["sndr_db"] - result["sndr_db"]
     limiting = max(gains, key=gains.get)
 

@@ -1,6 +1,5 @@
 """Transistor modulator run: trim search on the replica at 27 C, then 160 cycles from a supply ramp."""
 
-import resource
 import sys
 
 import numpy as np
@@ -186,11 +185,17 @@ def main():
     found = trim.search(env)
     codes = {"integrator1": found.code, "integrator2": found.code}
 
+    # The model's block simulations run beside the transient, which is the longest run of all
     path = env["dir"] / "modulator.sp"
     path.write_text(transient_deck(env, codes))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    deck.run_ngspice(path, env["dir"] / "modulator.log")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    job = deck.start_ngspice(path, env["dir"] / "modulator.log")
+    try:
+        found_model = characterise.characterise(env, found)
+    except BaseException:
+        job[0].kill()
+        job[0].wait()
+        raise
+    _, cpu = deck.finish_ngspice(job)
 
     waves = rawfile.read_raw(env["dir"] / "modulator.raw")
     rcout = np.max(np.abs(waves["v(rcout)"]))
@@ -202,7 +207,6 @@ def main():
                                    f"{figures['dout_errors']} DOUT errors")
 
     # The model at this corner, from its own block simulations
-    found_model = characterise.characterise(env, found)
     figures["model_tone_dbfs"] = model_tone(found_model.parameters, env["dir"])
     figures["model_error_db"] = abs(figures["model_tone_dbfs"] - figures["tone_dbfs"])
     figures["fit_residual_pct"] = found_model.fitted.residual_pct

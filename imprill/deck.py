@@ -77,11 +77,31 @@ def run_ngspice(deck_path, log_path):
     command = ["ngspice", "-b", str(deck_path)]
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
+    return _checked_log(deck_path, log_path, result.returncode)
+
+
+def start_ngspice(deck_path, log_path):
+    """Start one ngspice batch job in the background; finish_ngspice collects it."""
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
+                                   stderr=subprocess.STDOUT)
+    return process, Path(deck_path), Path(log_path)
+
+
+def finish_ngspice(job):
+    """Wait for a job of start_ngspice, check its log as run_ngspice does, and give (log, CPU seconds)."""
+    process, deck_path, log_path = job
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return _checked_log(deck_path, log_path, process.returncode), usage.ru_utime + usage.ru_stime
+
+
+def _checked_log(deck_path, log_path, returncode):
     text = Path(log_path).read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit {result.returncode}"
+    if returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {returncode}"
         raise SimulationError(f"ngspice failed on {deck_path.name}: {detail} (log {log_path})")
     return text

@@ -24,6 +24,7 @@ SEL_DELAY = 2e-9                      # SEL changes after each rising edge, as T
 EDGE = 50e-12
 MAX_STEP = 50e-12
 DRIFT_LIMIT = 1e-4                    # V, largest move of either integrator before the pulse
+DAC2_SWITCH = "xint2.xdac2.xcell{cell}.xmsw{side}"
 
 
 class FitError(ValueError):
@@ -117,7 +118,9 @@ def pulse_deck(env, code):
     # The master latch of each retimer flop holds at the operating point with CLK low. A
     # nodeset left every flop high, so the masters start from the state that SEL gives them.
     initial = " ".join(f"v(xretime.xbit{cell}.master)={0 if levels[cell][0] else dvdd:g}" for cell in range(7))
-    saved = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", f"v(selq{PULSE_CELL})"]
+    # Rz's node and the pulsed DAC2 cell's switch currents show how the direct step arrives
+    saved = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", f"v(selq{PULSE_CELL})", "v(xint2.zp)", "v(xint2.zn)"]
+    saved += [f"@n.{DAC2_SWITCH.format(cell=PULSE_CELL, side=side)}.nsg13_lv_nmos[ids]" for side in "pn"]
     return f"""* loop filter pulse response
 {loop_filter_header(env)}
 
@@ -194,7 +197,35 @@ def run(env, code):
     crossing = waveform.crossings(waves["time"], waves[f"v(selq{PULSE_CELL})"], env["dvdd"] / 2, "rising")
     if crossing.size != 1:
         raise deck.SimulationError(f"SELQ{PULSE_CELL} rose {crossing.size} times, once expected")
-    return responses[0], responses[1], float(crossing[0]), cpu
+    rz = (waves["v(out2p)"] - waves["v(xint2.zp)"]) - (waves["v(out2n)"] - waves["v(xint2.zn)"])
+    switch = [waves[f"i(@n.{DAC2_SWITCH.format(cell=PULSE_CELL, side=side)}.nsg13_lv_nmos[ids])"] for side in "pn"]
+    direct = direct_step(waves["time"], rz, switch[0] - switch[1])
+    return responses[0], responses[1], float(crossing[0]), cpu, direct
+
+
+def direct_step(time, rz_voltage, dac2_current, period=deck.PERIOD):
+    """The direct DAC2 step across Rz, as the quantizer samples it and as it settles.
+
+    rz_voltage is the differential voltage across both Rz and dac2_current the pulsed cell's
+    differential switch current. The DAC window runs from the falling edge at
+    (PULSE_WINDOW + 0.5) T to the next one, and the quantizer samples half a period in.
+    Each figure is the change against the rising edge before the window.
+    """
+    before = PULSE_WINDOW * period
+    sampled = (PULSE_WINDOW + 1) * period
+    settled = (PULSE_WINDOW + 1.5) * period
+    rz = waveform.sample(time, rz_voltage, [before, sampled, settled])
+    late = (PULSE_WINDOW + 1.25) * period
+    current = waveform.sample(time, dac2_current, [before, late, settled])
+    step = np.mean(current[1:]) - current[0]
+    if not step > 0:
+        raise deck.SimulationError("the pulsed DAC2 cell shows no current step")
+    return {
+        "dac2_cell_ua": step / 2 * 1e6,
+        "rz_sampled_mv": (rz[1] - rz[0]) * 1e3,
+        "rz_settled_mv": (rz[2] - rz[0]) * 1e3,
+        "direct_term_sampled": (rz[1] - rz[0]) / (HALF_STEP * DAC_STEP),
+    }
 
 
 # FIT
@@ -208,6 +239,7 @@ class Loop:
     residual_pct: float
     response: np.ndarray   # measured quantizer-input samples against t = 0, half-steps
     fitted: np.ndarray
+    direct: dict = dataclasses.field(default_factory=dict)   # direct DAC2 step, from run()
 
 
 def _filter(numerator, poles, drive):
@@ -293,3 +325,42 @@ def pole(dc_gain, rc, period=deck.PERIOD):
     if dc_gain <= 0 or rc <= 0:
         raise FitError("op-amp gain and RC must be positive")
     return math.exp(-period / ((1.0 + dc_gain) * rc))
+
+
+# NOISE TRANSFER FUNCTION
+BAND_EDGE = 2.5e6 * deck.PERIOD       # cycles per sample
+NTF_POINTS = 4096
+
+
+def ntf_polynomials(b, e, p1, p2):
+    """Numerator and denominator of the NTF in powers of z^-1, lowest first.
+
+    The loop filter is L = z^-1 b / ((1 - p1 z^-1)(1 - p2 z^-1)) + z^-1 e / (1 - p2 z^-1),
+    the quantizer's gain is one in these units, and NTF = 1 / (1 + L).
+    """
+    values = [*b, *e, p1, p2]
+    if len(b) != 3 or len(e) != 2 or not all(math.isfinite(value) for value in values):
+        raise FitError("loop coefficients must be three b, two e and two poles, all finite")
+    poles = np.convolve([1.0, -p1], [1.0, -p2])
+    loop_numerator = np.convolve([0.0, 1.0], b)
+    loop_numerator = np.pad(loop_numerator, (0, 1)) + np.pad(np.convolve([0.0, 1.0], np.convolve(e, [1.0, -p1])), (0, 1))
+    size = max(poles.size, loop_numerator.size)
+    numerator = np.pad(poles, (0, size - poles.size))
+    denominator = numerator + np.pad(loop_numerator, (0, size - loop_numerator.size))
+    return numerator, denominator
+
+
+def ntf_peak_db(b, e, p1, p2, band_edge=BAND_EDGE):
+    """Largest NTF gain between the band edge and half the clock rate, in dB."""
+    numerator, denominator = ntf_polynomials(b, e, p1, p2)
+    frequency = np.linspace(band_edge, 0.5, NTF_POINTS)
+    powers = np.exp(-2j * np.pi * np.outer(frequency, np.arange(numerator.size)))
+    gain = np.abs(powers @ numerator) / np.abs(powers @ denominator)
+    return float(20 * np.log10(np.max(gain)))
+
+
+def ntf_pole_radius(b, e, p1, p2):
+    """Largest magnitude of the NTF's poles; one or more means the linear loop is unstable."""
+    _, denominator = ntf_polynomials(b, e, p1, p2)
+    roots = np.roots(np.trim_zeros(denominator, "b"))
+    return float(np.max(np.abs(roots))) if roots.size else 0.0

@@ -195,3 +195,28 @@ def ideal_loop(stimulus):
 
 def levels(counts):
     return 2 * np.asarray(counts) - 7
+
+
+# OVERLOAD
+def overload_level(levels_dbfs, sndr_db, reference_db, drop=3.0):
+    """Highest level of a rising sweep up to which the SNDR stays within drop dB of the reference.
+
+    The sweep stops at its first level whose SNDR has fallen further, so a level that
+    recovers after an overload does not count.
+    """
+    levels_dbfs = np.asarray(levels_dbfs, dtype=float)
+    sndr_db = np.asarray(sndr_db, dtype=float)
+    if levels_dbfs.ndim != 1 or levels_dbfs.size == 0 or levels_dbfs.shape != sndr_db.shape:
+        raise ModelError("overload sweep needs one SNDR for each level")
+    if not (np.all(np.isfinite(levels_dbfs)) and np.all(np.isfinite(sndr_db)) and math.isfinite(reference_db)):
+        raise ModelError("overload sweep holds NaN or infinity")
+    if np.any(np.diff(levels_dbfs) <= 0):
+        raise ModelError("overload sweep levels must rise")
+    highest = None
+    for level, sndr in zip(levels_dbfs, sndr_db):
+        if sndr < reference_db - drop:
+            break
+        highest = float(level)
+    if highest is None:
+        raise ModelError(f"SNDR at {levels_dbfs[0]:g} dBFS is already {reference_db - sndr_db[0]:.3g} dB down")
+    return highest

@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from imprill import loop, model, spectrum
+from imprill import deck, loop, model, spectrum
 
 RECORD = 16384
 SETTLE = 256
@@ -162,3 +162,75 @@ def test_fit_holds_against_simulator_noise():
     assert slope == pytest.approx(sum(SAMPLED.b), abs=0.03)
     assert loop.pulse_response(fitted.b, fitted.e, 0.9996, 0.9993, 4) == pytest.approx(
         loop.pulse_response(SAMPLED.b, SAMPLED.e, 0.9996, 0.9993, 4), abs=0.05)
+
+
+# NOISE TRANSFER FUNCTION
+def test_ideal_ntf_peaks_at_four():
+    # (1 - z^-1)^2 has a gain of 4 at half the clock rate
+    assert loop.ntf_peak_db(model.IDEAL_B, model.IDEAL_E, 1.0, 1.0) == pytest.approx(20 * np.log10(4), abs=1e-3)
+    assert loop.ntf_pole_radius(model.IDEAL_B, model.IDEAL_E, 1.0, 1.0) == 0.0
+
+
+def test_ntf_sees_a_weak_direct_term():
+    # With 0.1 less direct term the NTF's denominator is 1.4 at z = -1, so the gain there is 4 / 1.4
+    weak = (model.IDEAL_E[0] - 0.1, model.IDEAL_E[1] + 0.1)
+    numerator, denominator = loop.ntf_polynomials(model.IDEAL_B, weak, 1.0, 1.0)
+    half_rate = np.abs(np.polyval(numerator[::-1], -1.0) / np.polyval(denominator[::-1], -1.0))
+    assert half_rate == pytest.approx(4 / 1.4, rel=1e-9)
+    assert loop.ntf_peak_db(model.IDEAL_B, weak, 1.0, 1.0) < 12.0
+
+
+def test_ntf_pole_radius_of_a_slow_loop():
+    # Both integrators leaky and the direct term halved: the poles move inside the unit circle
+    radius = loop.ntf_pole_radius(model.IDEAL_B, (1.1, 0.2), 0.99, 0.98)
+    assert 0 < radius < 1
+
+
+@pytest.mark.parametrize("broken", ["nan", "short"])
+def test_ntf_refuses_broken_coefficients(broken):
+    b = (np.nan, 0.75, -0.2) if broken == "nan" else (0.5, 0.75)
+    with pytest.raises(loop.FitError):
+        loop.ntf_peak_db(b, model.IDEAL_E, 1.0, 1.0)
+
+
+# OVERLOAD
+def test_overload_level_stops_at_first_drop():
+    levels = [-3.0, -2.75, -2.5, -2.25, -2.0]
+    assert model.overload_level(levels, [60.0, 61.0, 57.5, 50.0, 60.0], 60.0) == -2.5
+    assert model.overload_level(levels, [60.0, 61.0, 56.9, 50.0, 60.0], 60.0) == -2.75
+    assert model.overload_level(levels, [60.0] * 5, 60.0) == -2.0
+
+
+@pytest.mark.parametrize("broken", ["nan", "falling", "short"])
+def test_overload_level_refuses_broken_sweeps(broken):
+    levels, sndr = [-3.0, -2.75, -2.5], [60.0, 60.0, 60.0]
+    if broken == "nan":
+        sndr[1] = np.nan
+    elif broken == "falling":
+        levels = levels[::-1]
+    else:
+        sndr = sndr[:2]
+    with pytest.raises(model.ModelError):
+        model.overload_level(levels, sndr, 60.0)
+
+
+# DIRECT STEP
+def test_direct_step_of_a_known_waveform():
+    # Rz reaches 61.25 mV with a 1 ns time constant from the window's start; the cell steps 11.2 uA
+    period = 12.5e-9
+    time = np.linspace(0, 6 * period, 6001)
+    start = (loop.PULSE_WINDOW + 0.5) * period
+    on = time >= start
+    rz = np.where(on, 61.25e-3 * (1 - np.exp(-(time - start) / 1e-9)), 0.0)
+    current = np.where(on, 11.2e-6, 0.0)
+    direct = loop.direct_step(time, rz, current, period)
+    assert direct["dac2_cell_ua"] == pytest.approx(5.6, rel=1e-6)
+    assert direct["rz_settled_mv"] == pytest.approx(61.25, rel=1e-3)
+    assert direct["rz_sampled_mv"] == pytest.approx(61.25 * (1 - np.exp(-6.25)), rel=1e-3)
+    assert direct["direct_term_sampled"] == pytest.approx(0.875 * (1 - np.exp(-6.25)), rel=1e-3)
+
+
+def test_direct_step_refuses_a_dead_cell():
+    time = np.linspace(0, 75e-9, 101)
+    with pytest.raises(deck.SimulationError):
+        loop.direct_step(time, np.zeros(101), np.zeros(101))
