@@ -1,4 +1,4 @@
-"""DAC1 unit currents and their worst error, read from the matching bench's operating points."""
+"""DAC unit currents, their errors and the sources' saturation margins, from the matching bench's operating points."""
 
 import os
 import sys
@@ -12,7 +12,7 @@ from imprill import blocks, deck, mismatch, rawfile
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     waves = rawfile.read_raw(folder / "dac1_match.raw")
-    missing = [name for name in ("out_p", "out_n", "vg_cm", "vg_diff") if name not in waves]
+    missing = [name for name in ("out_p", "out_n", "vg_cm", "vg_diff", "vg2_cm") if name not in waves]
     if missing:
         raise mismatch.MismatchError("operating points lack " + ", ".join(missing))
 
@@ -31,6 +31,23 @@ def main():
     _, worst = mismatch.worst_relative_error(currents)
     print(f"dac1_error_pct = {abs(worst) * 100:.4f}")
 
+    # DAC2 AGAINST DAC1
+    # dac2_ratio_error_pct is a magnitude, and dac2_ratio carries the sign
+    dac2 = blocks.dac2_currents(waves)
+    print(f"dac2_unit_ua = {dac2.mean() * 1e6:.4f}")
+    _, worst2 = mismatch.worst_relative_error(dac2)
+    print(f"dac2_error_pct = {abs(worst2) * 100:.4f}")
+    error = blocks.dac2_ratio_error(currents, dac2)
+    print(f"dac2_ratio = {dac2.mean() / currents.mean():.5f}")
+    print(f"dac2_ratio_error_pct = {abs(error) * 100:.3f}")
+
+    # SATURATION
+    print(f"vg2_cm_mv = {np.mean(waves['vg2_cm']) * 1e3:.2f}")
+    print(f"dac1_half_margin_mv = {blocks.saturation_margin(waves, blocks.HALVES) * 1e3:.2f}")
+    print(f"reference_margin_mv = {blocks.saturation_margin(waves, blocks.REFERENCES) * 1e3:.2f}")
+    margin = blocks.saturation_margin(waves, blocks.HALVES + blocks.REFERENCES)
+    print(f"vds_margin_mv = {margin * 1e3:.2f}")
+    print(f"dac2_vds_margin_mv = {blocks.saturation_margin(waves, blocks.DAC2_SOURCES) * 1e3:.2f}")
 
 if __name__ == "__main__":
     try:

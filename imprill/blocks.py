@@ -105,17 +105,56 @@ def check_outputs(levels, window=WINDOW_V):
 
 
 # DAC1 UNIT CURRENTS
-def dac1_currents(waves):
-    """Unit currents of the seven DAC1 cells in cell order, from the dac1_match sweep."""
-    names = ("cell", "difference", "out_p", "out_n")
+DAC2_RATIO = 5.6 / 14.3
+HALVES = tuple(f"half{cell}{side}_margin" for cell in range(CELLS) for side in "ab")
+REFERENCES = ("ref0_margin", "ref1_margin")
+DAC2_SOURCES = tuple(f"dac2_{cell}_margin" for cell in range(CELLS))
+
+
+def _unit_currents(waves, difference, outputs, sign=1):
+    names = ("cell", difference, *outputs)
     missing = [name for name in names if name not in waves]
     if missing:
         raise mismatch.MismatchError("operating points lack " + ", ".join(missing))
     cells = np.rint(waves["cell"]).astype(int)
     if sorted(cells) != list(range(CELLS)):
         raise mismatch.MismatchError(f"selections {list(cells)} are not cells 0 to {CELLS - 1}")
-    check_outputs([*waves["out_p"], *waves["out_n"]])
-    return mismatch.unit_currents(waves["difference"][np.argsort(cells)])
+    check_outputs([value for name in outputs for value in waves[name]])
+    return mismatch.unit_currents(sign * np.asarray(waves[difference])[np.argsort(cells)])
+
+
+def dac1_currents(waves):
+    """Unit currents of the seven DAC1 cells in cell order, from the dac1_match sweep."""
+    return _unit_currents(waves, "difference", ("out_p", "out_n"))
+
+
+def dac2_currents(waves):
+    """Unit currents of the seven DAC2 cells in cell order, from the same sweep.
+
+    DAC2 is wired in the opposite sense to DAC1, so its differential pin current changes sign.
+    """
+    return _unit_currents(waves, "difference2", ("out2_p", "out2_n"), sign=-1)
+
+
+def dac2_ratio_error(dac1, dac2):
+    """Signed error of DAC2's mean unit against 5.6/14.3 of DAC1's mean unit."""
+    dac1, dac2 = np.asarray(dac1, dtype=float), np.asarray(dac2, dtype=float)
+    if dac1.size == 0 or dac2.size == 0 or not (np.all(np.isfinite(dac1)) and np.all(np.isfinite(dac2))):
+        raise mismatch.MismatchError("unit currents are missing or not finite")
+    if not dac1.mean() > 0 or not dac2.mean() > 0:
+        raise mismatch.MismatchError("a mean unit current is not positive")
+    return dac2.mean() / dac1.mean() / DAC2_RATIO - 1
+
+
+def saturation_margin(waves, names):
+    """Worst Vds - Vdsat (V) over the named devices and every step of the sweep."""
+    missing = [name for name in names if name not in waves]
+    if missing or not names:
+        raise mismatch.MismatchError("operating points lack " + (", ".join(missing) or "margins"))
+    values = np.concatenate([np.atleast_1d(np.asarray(waves[name], dtype=float)) for name in names])
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise mismatch.MismatchError("a saturation margin is missing or not finite")
+    return float(values.min())
 
 
 def dac1_unit_currents(env):

@@ -152,15 +152,19 @@ def capacitor(side, x, y):
 # DAC1
 # Sources in a common-centroid row of halves, D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D, each switch
 # above its half. A half's drain column runs straight up into its switch's source column.
-DAC_PITCH = 9.68
+# The halves grow downwards from the switch row, so the rows above keep their places.
+HALF_W, HALF_L, SWITCH_W = 14.0, 8.0, 2.0
+DAC_PITCH = HALF_L + 1.68
 DAC_X = -(16 * DAC_PITCH - 1.0) / 2
-DAC_TAP_Y, DAC_Y, SWITCH_Y = 0.0, 2.5, 12.3
+SWITCH_Y = 12.3
+DAC_Y = SWITCH_Y - HALF_W - 5.4
+DAC_TAP_Y = DAC_Y - 2.5
 DAC_VG_Y = SWITCH_Y - 0.5
-PIN_Y = -3.0
+PIN_Y = DAC_TAP_Y - 3.0
 
 
 def tail_y(cell):
-    return DAC_Y + 4.4 + 0.7 + 0.6 * cell
+    return DAC_Y + HALF_W + 0.7 + 0.6 * cell
 
 
 instance("ptap1", {"w": f"{16 * DAC_PITCH}u", "l": "1u"}, DAC_X - 0.5, DAC_TAP_Y)
@@ -169,7 +173,7 @@ for position, cell in enumerate(dac_cells):
     x = DAC_X + position * DAC_PITCH
     dummy = cell is None
     drain = "AVSS" if dummy else f"tail{cell}"
-    half = Transistor("nmos", 4.4, 8, 1, x, DAC_Y, drain, "AVSS" if dummy else "VBD", "AVSS")
+    half = Transistor("nmos", HALF_W, HALF_L, 1, x, DAC_Y, drain, "AVSS" if dummy else "VBD", "AVSS")
     for xc in half.columns if dummy else half.columns[:1]:
         box("Metal1", xc - 0.08, DAC_TAP_Y + 0.5, xc + 0.08, DAC_Y, "AVSS")
     if dummy:
@@ -179,7 +183,7 @@ for position, cell in enumerate(dac_cells):
     # Switch pair
     left = position < 8
     gate = f"SELQ{cell}" if left else f"SELQB{cell}"
-    switch = Transistor("nmos", 1, 0.13, 1, half.columns[1] - 0.15, SWITCH_Y, "vgp" if left else "vgn", gate, drain,
+    switch = Transistor("nmos", SWITCH_W, 0.13, 1, half.columns[1] - 0.15, SWITCH_Y, "vgp" if left else "vgn", gate, drain,
                         drain_y=DAC_VG_Y, gate_top=True)
     stem = half.columns[1]
     box("Metal1", stem - 0.08, half.top, stem + 0.08, SWITCH_Y, drain)
@@ -188,12 +192,12 @@ for position, cell in enumerate(dac_cells):
     riser(gate, switch.gates[0], switch.gate_y, PIN_Y, pin=True, pad=(0.3, 0.5))
 
 for cell in range(7):
-    a = DAC_X + (cell + 1) * DAC_PITCH + 8.53
-    b = DAC_X + (14 - cell) * DAC_PITCH + 8.53
+    a = DAC_X + (cell + 1) * DAC_PITCH + HALF_L + 0.53
+    b = DAC_X + (14 - cell) * DAC_PITCH + HALF_L + 0.53
     wire("Metal2", a, tail_y(cell), b, tail_y(cell), f"tail{cell}")
-wire("Metal2", DAC_X + DAC_PITCH + 4.34, DAC_Y - 0.38, DAC_X + 14 * DAC_PITCH + 4.34, DAC_Y - 0.38, "VBD")
-wire("Metal2", DAC_X + DAC_PITCH + 9.04, DAC_VG_Y, DAC_X + 7 * DAC_PITCH + 9.04, DAC_VG_Y, "vgp")
-wire("Metal2", DAC_X + 8 * DAC_PITCH + 9.04, DAC_VG_Y, DAC_X + 14 * DAC_PITCH + 9.04, DAC_VG_Y, "vgn")
+wire("Metal2", DAC_X + DAC_PITCH + HALF_L / 2 + 0.34, DAC_Y - 0.38, DAC_X + 14 * DAC_PITCH + HALF_L / 2 + 0.34, DAC_Y - 0.38, "VBD")
+wire("Metal2", DAC_X + DAC_PITCH + HALF_L + 1.04, DAC_VG_Y, DAC_X + 7 * DAC_PITCH + HALF_L + 1.04, DAC_VG_Y, "vgp")
+wire("Metal2", DAC_X + 8 * DAC_PITCH + HALF_L + 1.04, DAC_VG_Y, DAC_X + 14 * DAC_PITCH + HALF_L + 1.04, DAC_VG_Y, "vgn")
 riser("VBD", -5.0, DAC_Y - 0.38, PIN_Y, pin=True)
 
 
@@ -518,11 +522,12 @@ pins = [("AVDD", "Metal3", -2.0, TOP_Y - 0.5), ("VBD", "Metal3", -5.0, PIN_Y + 0
 pins += [(f"TRIM{bit}", "Metal4", -91.5, y) for bit, y in TRIM_Y.items()]
 for cell_index in range(7):
     for prefix, position in (("SELQ", cell_index + 1), ("SELQB", 14 - cell_index)):
-        pins.append((f"{prefix}{cell_index}", "Metal3", DAC_X + position * DAC_PITCH + 8.785, PIN_Y + 0.5))
+        pins.append((f"{prefix}{cell_index}", "Metal3", DAC_X + position * DAC_PITCH + HALF_L + 0.785, PIN_Y + 0.5))
 for net, layer, x, y in pins:
     label(net, layer, x, y, pin=True)
-for net, layer, x, y in (("vgp", "Metal3", -11.0, 30.0), ("vgn", "Metal3", 11.0, 30.0),
-                         ("xoa_ncms", "Metal4", 0.0, NCMS_Y)):
+probed = [("vgp", "Metal3", -11.0, 30.0), ("vgn", "Metal3", 11.0, 30.0), ("xoa_ncms", "Metal4", 0.0, NCMS_Y)]
+probed += [(f"xdac1_tail{cell}", "Metal2", DAC_X + 8 * DAC_PITCH + 3.0, tail_y(cell)) for cell in range(7)]
+for net, layer, x, y in probed:
     label(net, layer, x, y)
 
 

@@ -1,9 +1,9 @@
 .subckt bias IBIAS IDAC VBD IB1 IB2 AVDD AVSS
 
 * DAC REFERENCE
-* Slightly narrower than a DAC1 source: the cells sit at Vds near 0.28 V, the diode at its Vgs,
-* and the 5 % lower width gives 14.3 uA in the cells
-XMdref IDAC IDAC AVSS AVSS sg13_lv_nmos w=7.6u l=8u ad=2.2p as=2.2p pd=15.8u ps=15.8u
+* Two copies of a DAC1 half, 14u/8u
+XMdref0 IDAC IDAC AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
+XMdref1 IDAC IDAC AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
 
 * VBD FEED
 * No RC filter here: the cell gates add about 7 pF, and a 100 kohm filter held VBD 50 mV high

@@ -26,13 +26,14 @@ XC2p zp vgp TRIM0 TRIM1 TRIM2 AVSS cap_array wf=14.35u wu=7.563u
 XC2n zn vgn TRIM0 TRIM1 TRIM2 AVSS cap_array wf=14.35u wu=7.563u
 
 * DAC2
-* Wired in the opposite sense to DAC1: SELQk high sinks cell k from vgn. 5.6 uA units
-Xdac2 vgn vgp SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 VBD AVSS dac_array w=3.13u
+* Wired in the opposite sense to DAC1: SELQk high sinks cell k from vgn. 5.6 uA units, 0.392 of
+* a DAC1 unit, each built from DAC1's own 14u/8u device
+Xdac2 vgn vgp SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 VBD AVSS dac_array
 
 * COMMON-MODE SINK
 * 8 uA a side moves the virtual grounds from 0.36 V down to 0.3 V, where OA2's tail keeps its margin
-XMsinkp vgp VBD AVSS AVSS sg13_lv_nmos w=4.48u l=8u ad=1.3p as=1.3p pd=9.54u ps=9.54u
-XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=4.48u l=8u ad=1.3p as=1.3p pd=9.54u ps=9.54u
+XMsinkp vgp VBD AVSS AVSS sg13_lv_nmos w=14u l=7u ad=4.06p as=4.06p pd=28.58u ps=28.58u
+XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=14u l=7u ad=4.06p as=4.06p pd=28.58u ps=28.58u
 
 * OP-AMP
 xoa vgn vgp OUTP OUTN VCM IB AVDD AVSS opamp

@@ -89,6 +89,46 @@ def test_dac1_output_outside_window_fails(out_p, out_n):
         blocks.dac1_currents(dac1_sweep(np.full(7, 14.3e-6), out_p=out_p, out_n=out_n))
 
 
+def test_dac2_currents_change_sign():
+    currents = 5.6e-6 * (1 + 0.003 * np.array([1, -2, 0, 3, -1, 2, -3]))
+    swept = dac1_sweep(np.full(7, 14.3e-6))
+    swept["difference2"] = -np.array([2 * currents[k] - currents.sum() for k in range(7)])
+    swept["out2_p"], swept["out2_n"] = np.full(7, 0.002), np.full(7, -0.002)
+    assert blocks.dac2_currents(swept) == pytest.approx(currents, rel=1e-12)
+    swept["difference2"] = -swept["difference2"]
+    with pytest.raises(mismatch.MismatchError):
+        blocks.dac2_currents(swept)
+
+
+@pytest.mark.parametrize("dac1, dac2, error", [
+    (np.full(7, 14.3e-6), np.full(7, 5.6e-6), 0.0),
+    (np.full(7, 14.3e-6), np.full(7, 2.8e-6), -0.5),
+    (np.full(7, 7.15e-6), np.full(7, 5.6e-6), 1.0),
+])
+def test_dac2_ratio_error_known(dac1, dac2, error):
+    assert blocks.dac2_ratio_error(dac1, dac2) == pytest.approx(error, abs=1e-12)
+
+
+@pytest.mark.parametrize("dac1, dac2", [([], [5.6e-6]), ([14.3e-6], [math.nan]), ([14.3e-6], [-5.6e-6])])
+def test_dac2_ratio_error_bad_input_fails(dac1, dac2):
+    with pytest.raises(mismatch.MismatchError):
+        blocks.dac2_ratio_error(dac1, dac2)
+
+
+def test_saturation_margin_is_the_worst_in_either_order():
+    waves = {"a": np.array([0.09, 0.07, 0.08]), "b": np.array([0.12, 0.11, 0.05])}
+    assert blocks.saturation_margin(waves, ("a", "b")) == pytest.approx(0.05)
+    waves["a"], waves["b"] = waves["b"][::-1], waves["a"][::-1]
+    assert blocks.saturation_margin(waves, ("a", "b")) == pytest.approx(0.05)
+
+
+def test_saturation_margin_missing_or_garbled_fails():
+    with pytest.raises(mismatch.MismatchError):
+        blocks.saturation_margin({"a": np.array([0.1])}, ("a", "b"))
+    with pytest.raises(mismatch.MismatchError):
+        blocks.saturation_margin({"a": np.array([0.1, math.nan])}, ("a",))
+
+
 def test_dac1_missing_or_wrong_selection_fails():
     swept = dac1_sweep(np.full(7, 14.3e-6))
     del swept["difference"]

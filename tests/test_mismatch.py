@@ -198,16 +198,32 @@ def test_comparator_offsets_beyond_the_sweep(tmp_path):
 
 
 # DAC1 POST SCRIPT
-def dac1_points(units=UNITS, out_p=0.004, out_n=0.003):
+DAC2_UNITS = np.array([5.5, 5.7, 5.6, 5.65, 5.55, 5.6, 5.62]) * 1e-6
+
+
+def dac1_points(units=UNITS, out_p=0.004, out_n=0.003, dac2=DAC2_UNITS, half_margin=0.08, dac2_margin=0.06):
     order = [3, 0, 6, 1, 5, 2, 4]
-    return {
+    points = {
         "cell": np.array(order, dtype=float),
         "difference": single_cell_differences(units)[order],
+        "difference2": -single_cell_differences(dac2)[order],
         "out_p": np.full(7, out_p),
         "out_n": np.full(7, out_n),
+        "out2_p": np.full(7, -0.002),
+        "out2_n": np.full(7, 0.001),
         "vg_cm": np.full(7, 0.287),
         "vg_diff": np.full(7, 3e-4),
+        "vg2_cm": np.full(7, 0.272),
     }
+    for cell in range(7):
+        for side in "ab":
+            points[f"half{cell}{side}_margin"] = np.full(7, 0.12)
+        points[f"dac2_{cell}_margin"] = np.full(7, 0.09)
+    points["half4b_margin"] = np.linspace(0.1, half_margin, 7)
+    points["dac2_2_margin"] = np.linspace(dac2_margin, 0.1, 7)
+    points["ref0_margin"] = np.full(7, 0.14)
+    points["ref1_margin"] = np.full(7, 0.15)
+    return points
 
 
 def test_dac1_currents_known(tmp_path):
@@ -219,6 +235,43 @@ def test_dac1_currents_known(tmp_path):
         assert printed[f"dac1_{k}_ua"] == pytest.approx(unit * 1e6, abs=1e-4)
     worst = 100 * np.max(np.abs(UNITS / UNITS.mean() - 1))
     assert printed["dac1_error_pct"] == pytest.approx(worst, abs=1e-4)
+    ratio = DAC2_UNITS.mean() / UNITS.mean()
+    assert printed["dac2_ratio"] == pytest.approx(ratio, abs=1e-5)
+    assert printed["dac2_ratio_error_pct"] == pytest.approx(100 * abs(ratio / (5.6 / 14.3) - 1), abs=1e-3)
+    assert printed["vds_margin_mv"] == pytest.approx(80.0)
+    assert printed["dac2_vds_margin_mv"] == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_dac2_ratio_error_is_a_magnitude(tmp_path, scale):
+    write_raw(tmp_path / "dac1_match.raw", dac1_points(dac2=DAC2_UNITS * scale))
+    printed = figures(run_post("dac1_currents.py", tmp_path).stdout)
+    ratio = scale * DAC2_UNITS.mean() / UNITS.mean()
+    assert printed["dac2_ratio"] == pytest.approx(ratio, abs=1e-5)
+    assert printed["dac2_ratio_error_pct"] == pytest.approx(100 * abs(ratio / (5.6 / 14.3) - 1), abs=1e-3)
+    assert printed["dac2_ratio_error_pct"] > 5
+
+
+def test_worst_margin_is_taken_from_either_group(tmp_path):
+    write_raw(tmp_path / "dac1_match.raw", dac1_points(half_margin=0.2))
+    printed = figures(run_post("dac1_currents.py", tmp_path).stdout)
+    assert printed["vds_margin_mv"] == pytest.approx(100.0)
+    assert printed["reference_margin_mv"] == pytest.approx(140.0)
+
+    points = dac1_points(half_margin=0.2)
+    points["ref1_margin"] = np.full(7, 0.031)
+    write_raw(tmp_path / "dac1_match.raw", points)
+    printed = figures(run_post("dac1_currents.py", tmp_path).stdout)
+    assert printed["vds_margin_mv"] == pytest.approx(31.0)
+
+
+def test_missing_margin_fails(tmp_path):
+    points = dac1_points()
+    del points["half6a_margin"]
+    write_raw(tmp_path / "dac1_match.raw", points)
+    result = run_post("dac1_currents.py", tmp_path)
+    assert result.returncode != 0
+    assert "vds_margin_mv" not in result.stdout
 
 
 def test_dac1_currents_outside_window(tmp_path):
