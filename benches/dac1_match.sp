@@ -115,13 +115,13 @@ save @n.xrep6a.nsg13_lv_nmos[vds] @n.xrep6a.nsg13_lv_nmos[vdss]
 save @n.xrep6b.nsg13_lv_nmos[vds] @n.xrep6b.nsg13_lv_nmos[vdss]
 save @n.xbias.xmdref0.nsg13_lv_nmos[vds] @n.xbias.xmdref0.nsg13_lv_nmos[vdss]
 save @n.xbias.xmdref1.nsg13_lv_nmos[vds] @n.xbias.xmdref1.nsg13_lv_nmos[vdss]
-save @n.xint2.xdac2.xcell0.xmtop.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell0.xmtop.nsg13_lv_nmos[vdss]
-save @n.xint2.xdac2.xcell1.xmtop.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell1.xmtop.nsg13_lv_nmos[vdss]
-save @n.xint2.xdac2.xcell2.xmtop.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell2.xmtop.nsg13_lv_nmos[vdss]
-save @n.xint2.xdac2.xcell3.xmtop.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell3.xmtop.nsg13_lv_nmos[vdss]
-save @n.xint2.xdac2.xcell4.xmtop.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell4.xmtop.nsg13_lv_nmos[vdss]
-save @n.xint2.xdac2.xcell5.xmtop.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell5.xmtop.nsg13_lv_nmos[vdss]
-save @n.xint2.xdac2.xcell6.xmtop.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell6.xmtop.nsg13_lv_nmos[vdss]
+save @n.xint2.xdac2.xcell0.xmsrc.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell0.xmsrc.nsg13_lv_nmos[vdss]
+save @n.xint2.xdac2.xcell1.xmsrc.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell1.xmsrc.nsg13_lv_nmos[vdss]
+save @n.xint2.xdac2.xcell2.xmsrc.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell2.xmsrc.nsg13_lv_nmos[vdss]
+save @n.xint2.xdac2.xcell3.xmsrc.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell3.xmsrc.nsg13_lv_nmos[vdss]
+save @n.xint2.xdac2.xcell4.xmsrc.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell4.xmsrc.nsg13_lv_nmos[vdss]
+save @n.xint2.xdac2.xcell5.xmsrc.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell5.xmsrc.nsg13_lv_nmos[vdss]
+save @n.xint2.xdac2.xcell6.xmsrc.nsg13_lv_nmos[vds] @n.xint2.xdac2.xcell6.xmsrc.nsg13_lv_nmos[vdss]
 dc vselect 0 6 1
 
 * OPERATING POINTS
@@ -139,7 +139,7 @@ let vg2_cm = (v(xint2.vgp) + v(xint2.vgn))/2
 
 * SATURATION MARGINS
 * Vds - Vdsat at every step: the fourteen DAC1 halves through their replicas, the reference
-* diodes, and the top device of each DAC2 source
+* diodes, and the seven DAC2 sources
 let half0a_margin = @n.xrep0a.nsg13_lv_nmos[vds] - @n.xrep0a.nsg13_lv_nmos[vdss]
 let half0b_margin = @n.xrep0b.nsg13_lv_nmos[vds] - @n.xrep0b.nsg13_lv_nmos[vdss]
 let half1a_margin = @n.xrep1a.nsg13_lv_nmos[vds] - @n.xrep1a.nsg13_lv_nmos[vdss]
@@ -156,13 +156,13 @@ let half6a_margin = @n.xrep6a.nsg13_lv_nmos[vds] - @n.xrep6a.nsg13_lv_nmos[vdss]
 let half6b_margin = @n.xrep6b.nsg13_lv_nmos[vds] - @n.xrep6b.nsg13_lv_nmos[vdss]
 let ref0_margin = @n.xbias.xmdref0.nsg13_lv_nmos[vds] - @n.xbias.xmdref0.nsg13_lv_nmos[vdss]
 let ref1_margin = @n.xbias.xmdref1.nsg13_lv_nmos[vds] - @n.xbias.xmdref1.nsg13_lv_nmos[vdss]
-let dac2_0_margin = @n.xint2.xdac2.xcell0.xmtop.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell0.xmtop.nsg13_lv_nmos[vdss]
-let dac2_1_margin = @n.xint2.xdac2.xcell1.xmtop.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell1.xmtop.nsg13_lv_nmos[vdss]
-let dac2_2_margin = @n.xint2.xdac2.xcell2.xmtop.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell2.xmtop.nsg13_lv_nmos[vdss]
-let dac2_3_margin = @n.xint2.xdac2.xcell3.xmtop.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell3.xmtop.nsg13_lv_nmos[vdss]
-let dac2_4_margin = @n.xint2.xdac2.xcell4.xmtop.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell4.xmtop.nsg13_lv_nmos[vdss]
-let dac2_5_margin = @n.xint2.xdac2.xcell5.xmtop.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell5.xmtop.nsg13_lv_nmos[vdss]
-let dac2_6_margin = @n.xint2.xdac2.xcell6.xmtop.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell6.xmtop.nsg13_lv_nmos[vdss]
+let dac2_0_margin = @n.xint2.xdac2.xcell0.xmsrc.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell0.xmsrc.nsg13_lv_nmos[vdss]
+let dac2_1_margin = @n.xint2.xdac2.xcell1.xmsrc.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell1.xmsrc.nsg13_lv_nmos[vdss]
+let dac2_2_margin = @n.xint2.xdac2.xcell2.xmsrc.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell2.xmsrc.nsg13_lv_nmos[vdss]
+let dac2_3_margin = @n.xint2.xdac2.xcell3.xmsrc.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell3.xmsrc.nsg13_lv_nmos[vdss]
+let dac2_4_margin = @n.xint2.xdac2.xcell4.xmsrc.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell4.xmsrc.nsg13_lv_nmos[vdss]
+let dac2_5_margin = @n.xint2.xdac2.xcell5.xmsrc.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell5.xmsrc.nsg13_lv_nmos[vdss]
+let dac2_6_margin = @n.xint2.xdac2.xcell6.xmsrc.nsg13_lv_nmos[vds] - @n.xint2.xdac2.xcell6.xmsrc.nsg13_lv_nmos[vdss]
 set filetype=binary
 write dac1_match.raw cell difference difference2 out_p out_n out2_p out2_n vg_cm vg_diff vg2_cm
 + half0a_margin half0b_margin half1a_margin half1b_margin half2a_margin half2b_margin half3a_margin half3b_margin

@@ -27,7 +27,7 @@ XC2n zn vgn TRIM0 TRIM1 TRIM2 AVSS cap_array wf=14.35u wu=7.563u
 
 * DAC2
 * Wired in the opposite sense to DAC1: SELQk high sinks cell k from vgn. 5.6 uA units, 0.392 of
-* a DAC1 unit, each built from DAC1's own 14u/8u device
+* a DAC1 unit, at DAC1's own length
 Xdac2 vgn vgp SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 VBD AVSS dac_array
 
 * COMMON-MODE SINK
