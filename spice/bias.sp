@@ -1,15 +1,12 @@
 .subckt bias IBIAS IDAC VBD IB1 IB2 AVDD AVSS
 
 * DAC REFERENCE
-* Two copies of a DAC1 half, 14u/8u
-XMdref0 IDAC IDAC AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref1 IDAC IDAC AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-
-* VBD FEED
-* No RC filter here: the cell gates add about 7 pF, and a 100 kohm filter held VBD 50 mV high
-* for over a microsecond after the supply ramp. With 2 kohm it is back within 1 mV 290 ns after
-* a 20 ns ramp (integrator1 and bias at tt).
-XRvbd IDAC VBD AVSS rppd w=1u l=7.62u b=0
+* Two copies of a DAC1 half, 14u/8u, diode-connected on VBD itself. The IDAC pin feeds them
+* through XRpin, whose noise voltage moves only the pin, since the pin's current is forced.
+* Between the diode and the cell gates, the same 2 kohm gave a quarter of VBD's noise power.
+XMdref0 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
+XMdref1 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
+XRpin IDAC VBD AVSS rppd w=1u l=7.62u b=0
 
 * OP-AMP REFERENCES
 * 20 uA in, 10 uA sunk from each op-amp's IB pin
