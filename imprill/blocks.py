@@ -18,6 +18,10 @@ CELLS = 7
 WINDOW_V = 0.050
 
 NOISE_BAND = (1e3, 2.5e6)
+
+# The model takes one thermal-noise figure, so it takes the noise at 2k - 7 = 5 (six cells one
+# way), the code a -3 dBFS input holds in most cycles and the worse of the noise row's two.
+SIGNAL_COUNT = 6
 COMPARATOR = 3                  # threshold at zero differential
 
 STAGES = {
@@ -272,9 +276,12 @@ def output_levels(stages):
     return lines + ["print " + " ".join(f"out{index}{side}_mv" for index in stages for side in "pn")]
 
 
-def input_noise_deck(env):
+def input_noise_deck(env, count=SIGNAL_COUNT):
+    """The noise bench with count DAC cells on one side and the rest on the other."""
+    if count not in range(CELLS + 1):
+        raise deck.SimulationError(f"{count} is not a DAC cell count")
     low, high = NOISE_BAND
-    control = ["set num_threads=1", "op", *output_levels((1, 2)),
+    control = ["set num_threads=1", f"alter vcount dc = {count}", "op", *output_levels((1, 2)),
                f"noise v(o2p, o2n) vind dec 20 {low:g} {high:g} 1", "print inoise_total"]
     return bench_deck(env, "noise", control)
 

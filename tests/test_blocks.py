@@ -302,6 +302,25 @@ def test_bench_deck_with_its_own_control(tmp_path):
     assert text.endswith("CQN   o2n 0 285f\n\n.control\nset num_threads=1\nop\n.endc\n.end\n")
 
 
+@pytest.mark.parametrize("count", [4, 6, 7])
+def test_input_noise_deck_sets_its_code(tmp_path, count):
+    lines = blocks.input_noise_deck(environment(tmp_path), count).splitlines()
+    control = lines[lines.index(".control"):]
+    assert control.index(f"alter vcount dc = {count}") < control.index("op")
+    assert sum(line.startswith("alter vcount") for line in control) == 1
+    assert any(line.startswith("VCOUNT count 0") for line in lines)
+
+
+def test_input_noise_deck_defaults_to_the_signal_code(tmp_path):
+    assert "alter vcount dc = 6" in blocks.input_noise_deck(environment(tmp_path))
+
+
+@pytest.mark.parametrize("count", [-1, 8, 2.5])
+def test_input_noise_deck_refuses_other_counts(tmp_path, count):
+    with pytest.raises(deck.SimulationError):
+        blocks.input_noise_deck(environment(tmp_path), count)
+
+
 @pytest.mark.parametrize("build", [
     lambda env: blocks.bench_deck(env, "dac1_match"),
     lambda env: blocks.bench_deck(env, "comparator_offset"),
