@@ -239,3 +239,36 @@ state back when a step is rejected, and that an output event posted from such a 
 The bench now puts the logic's 3.2 ns in the input bridge and gives d_cosim 10 ps, so the
 Verilator model runs 3.2 ns after THERM and CLK move, when the comparators are quiet. SEL reaches
 the retimer at the same time as before.
+
+## DAC1 sources at the edge of saturation
+The 4.4u/8u halves ran at Vgs - Vt of 0.28 V (tt) to 0.34 V (ss_hot) with Vds near 0.26 V, so at
+ss_hot Vds sat 48 mV below Vdsat (single-device deck at the bench's virtual-ground level). We
+widened the halves to 14u/8u and the switches to 2u/0.13u. At equal length the Vt term of the
+current mismatch stays put, while the wider device lowers Vgs - Vt to 0.15 to 0.18 V and the
+wider switch gives about 10 mV more Vds. The dac1_match bench (extracted integrator1) now reads
+a worst Vds - Vdsat of 66 mV at ss_hot and 109 to 155 mV elsewhere, and the worst unit error
+over 5 samples is 0.61 % at ss_cold. The cost is noise: DAC1's share at 85 C rose from 43 to
+50 uVrms at tt, since gm/I went from 7.0 to 11.5.
+
+## DAC2 ratio and the kit's length dependence
+A DAC2 unit of 14u/10.8u (DAC1's width, the length setting the ratio) read -1.4 % (ff_cold) to
++3.8 % (ss_cold) against 0.392 of a DAC1 unit, because the kit's length dependence of the
+threshold differs between its process corners. Seven 14u/8u devices in a series-parallel group
+held the ratio within 0.6 %, but put 5500 um2 of gate on VBD, which then took about 3 us to
+settle after the supply ramp. The unit is now one 11.7u/8u device: at DAC1's length the width
+shift between 11.7 and 14 um moves the ratio by about 2 % over the corners, and dac1_match reads
+0.3 to 1.1 % nominal and at most 1.42 % over 5 samples. Note that the width shift is steep here
+(about 1 % for 0.1 um near 11.7 um), so a drawn DAC2 must keep exactly this width.
+
+## VBD noise at the signal code
+With 2k - 7 = 5 the VBD noise moves five cells' worth of current together. The noise bench at
+that code reads 100.8 uVrms at tt and 85 C, of which 69.6 uVrms comes from the two reference
+diodes, against 71.5 uVrms at the balanced code. Moving the 2 kohm rppd to the pin side of the
+diodes took its noise out of VBD; before that move the same bench read 104.6 uVrms, since the
+rppd sat between the diodes and the cell gates. A mirror inside the bias block cannot lower the
+diodes' share by much: it copies the pin diode's own relative noise, and only a larger voltage
+across the pin device (about 0.3 V of degeneration gave a quarter of a cell's noise power)
+helps, while the mirrored current spread by 11 % over the corners against the pin. Four times the
+pin current into eight 14u/8u diodes, with the bench's reference resistor a quarter as long,
+gave 82.8 uVrms at tt (a scratch copy of the bench, not committed), because the reference
+diodes' gm rises with their current.
