@@ -161,13 +161,17 @@ DAC_Y = SWITCH_Y - HALF_W - 5.4
 DAC_TAP_Y = DAC_Y - 2.5
 DAC_VG_Y = SWITCH_Y - 0.5
 PIN_Y = DAC_TAP_Y - 3.0
+UPPER_TAP_Y = 15.1
 
 
 def tail_y(cell):
     return DAC_Y + HALF_W + 0.7 + 0.6 * cell
 
 
+# A second tap row above the switches, because the taller halves put the switches and the
+# trim switches more than 20 um from the lower row (latch-up rule LU.b)
 instance("ptap1", {"w": f"{16 * DAC_PITCH}u", "l": "1u"}, DAC_X - 0.5, DAC_TAP_Y)
+instance("ptap1", {"w": f"{16 * DAC_PITCH}u", "l": "1u"}, DAC_X - 0.5, UPPER_TAP_Y)
 dac_cells = [None, 0, 1, 2, 3, 4, 5, 6, 6, 5, 4, 3, 2, 1, 0, None]
 for position, cell in enumerate(dac_cells):
     x = DAC_X + position * DAC_PITCH
@@ -315,6 +319,7 @@ for side, vg in ((-1, "vgp"), (1, "vgn")):
     riser(vg, side * 11.0, DAC_VG_Y, YA - 1.2 if side < 0 else YA - 1.9, taps=[row_y["T3"]])
     riser("AVSS", side * 8.75, YB + 0.8, PIN_Y, taps=[bottom_y, top_y, SUB_TAP_Y + 0.5], pin=True)
     stack(side * 8.75, DAC_TAP_Y + 0.5, 0, 2, "AVSS", pad=(0.3, 0.5))
+    stack(side * 8.75, UPPER_TAP_Y + 0.5, 0, 2, "AVSS", pad=(0.3, 0.5))
 
 
 # OP-AMP ROW A: TAIL AND INPUT PAIR
