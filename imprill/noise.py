@@ -12,6 +12,7 @@ GROUPS = (
     ("c1_trim", ("n.xint1.xc1",)),
     ("stage2", ("n.xint2.",)),
     ("bias", ("n.xbias.",)),
+    ("references", ("n.xrid.", "n.xrib.")),  # the bench's resistors behind IDAC and IBIAS
 )
 TOTAL = "inoise_total"
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")

@@ -42,6 +42,15 @@ def test_known_groups(tmp_path):
     assert groups["oa1"] == 0
 
 
+def test_reference_resistors_have_their_own_group():
+    values = {"inoise_total": math.sqrt(20e-6 ** 2 + 5e-6 ** 2),
+              "inoise_total_n.xrid.nr1": 20e-6, "inoise_total_n.xrib.nr1": 5e-6}
+    _, groups = noise.contributors(values)
+    assert groups["references"] == pytest.approx(math.sqrt(20e-6 ** 2 + 5e-6 ** 2))
+    assert groups["other"] == 0
+    assert groups["bias"] == 0
+
+
 def test_groups_swap_with_their_devices(tmp_path):
     path = tmp_path / "noise.raw"
     write_plot(path, plot_values(rin=40e-6, dac=30e-6))
