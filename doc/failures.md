@@ -261,14 +261,29 @@ shift between 11.7 and 14 um moves the ratio by about 2 % over the corners, and 
 (about 1 % for 0.1 um near 11.7 um), so a drawn DAC2 must keep exactly this width.
 
 ## VBD noise at the signal code
-With 2k - 7 = 5 the VBD noise moves five cells' worth of current together. The noise bench at
-that code reads 100.8 uVrms at tt and 85 C, of which 69.6 uVrms comes from the two reference
-diodes, against 71.5 uVrms at the balanced code. Moving the 2 kohm rppd to the pin side of the
-diodes took its noise out of VBD; before that move the same bench read 104.6 uVrms, since the
-rppd sat between the diodes and the cell gates. A mirror inside the bias block cannot lower the
-diodes' share by much: it copies the pin diode's own relative noise, and only a larger voltage
-across the pin device (about 0.3 V of degeneration gave a quarter of a cell's noise power)
-helps, while the mirrored current spread by 11 % over the corners against the pin. Four times the
-pin current into eight 14u/8u diodes, with the bench's reference resistor a quarter as long,
-gave 82.8 uVrms at tt (a scratch copy of the bench, not committed), because the reference
-diodes' gm rises with their current.
+With 2k - 7 = 5 the VBD noise moves five cells' worth of current together. On the first cut's
+circuit (4.4u/8u halves) the three-code noise bench read 85.9, 90.8 and 80.2 uVrms at tt, ss_hot
+and ff_cold (85 C) at that code, against 66.3, 70.3 and 62.2 uVrms balanced. After the DAC1
+repair it reads 100.8, 106.4 and 95.2 uVrms, because VBD's share grows with the cells' gm/I: at
+tt the two reference diodes give 69.6 uVrms and the bench's IDAC reference resistor 25.0 uVrms.
+OA1's share fell from 42.7 to 29.5 uVrms at tt, since the saturated cells no longer load the
+virtual grounds. Moving the 2 kohm rppd to the pin side of the diodes took its noise out of VBD
+(104.6 uVrms before that move at tt), since the pin's current is forced.
+
+A mirror inside the bias block cannot lower the diodes' share by much, because it copies the
+pin device's own relative noise. About 0.3 V across the pin device (high Vov or rppd
+degeneration) leaves about a quarter of a cell's noise power, and the mirrored current spread
+by 11 % over the corners against the pin in a first sizing. More current from the pin does
+work. With the pin current and the number of 14u/8u reference diodes both raised by N (the
+bench's reference rppd N times shorter, scratch copies of the bench) the signal code reads:
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 1 | 100.8 | 106.4 | 95.2 |
+| 4 | 82.8 | 88.2 | 77.6 |
+| 8 | 76.5 | 81.6 | |
+| 16 | 72.8 | 77.7 | 68.0 |
+
+The larger current also speeds VBD up. A bench-side copy of a half (gate on VBD, drain held at
+0.28 V) settles within 0.1 % 950 ns after a 20 ns supply ramp at tt with N = 1 (679 ns on the
+first cut's circuit) and 244 ns with N = 8 (schematic decks outside the sign-off benches).
