@@ -3,9 +3,9 @@
 * UNIT SOURCE
 * 0.392 of a DAC1 unit. The length is DAC1's, because the kit's length dependence differs
 * between its corners: a 14u/10.8u device held the ratio only from -1.4 % (ff_cold) to
-* +3.8 % (ss_cold). At equal length the width shift between 11.7 and 14 um moves the ratio
+* +3.8 % (ss_cold). At equal length the width shift between 11.63 and 14 um moves the ratio
 * by about 2 % over the corners.
-XMsrc tail VB AVSS AVSS sg13_lv_nmos w=11.7u l=8u ad=3.393p as=3.393p pd=23.98u ps=23.98u
+XMsrc tail VB AVSS AVSS sg13_lv_nmos w=11.63u l=8u ad=3.373p as=3.373p pd=23.84u ps=23.84u
 
 * SWITCH PAIR
 * Driven rail to rail from the retimer, so both sit deep in triode

@@ -31,9 +31,11 @@ XC2n zn vgn TRIM0 TRIM1 TRIM2 AVSS cap_array wf=14.35u wu=7.563u
 Xdac2 vgn vgp SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SELQB3 SELQB4 SELQB5 SELQB6 VBD AVSS dac_array
 
 * COMMON-MODE SINK
-* 8 uA a side moves the virtual grounds from 0.36 V down to 0.3 V, where OA2's tail keeps its margin
-XMsinkp vgp VBD AVSS AVSS sg13_lv_nmos w=14u l=7u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=14u l=7u ad=4.06p as=4.06p pd=28.58u ps=28.58u
+* One DAC2 unit (5.6 uA) a side holds the virtual grounds near 0.3 V, where OA2's tail keeps its
+* margin. Together with the 3.5 DAC2 units a side this matches the 8 uA a side that the first
+* cut's weak DAC2 needed.
+XMsinkp vgp VBD AVSS AVSS sg13_lv_nmos w=11.63u l=8u ad=3.373p as=3.373p pd=23.84u ps=23.84u
+XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=11.63u l=8u ad=3.373p as=3.373p pd=23.84u ps=23.84u
 
 * OP-AMP
 xoa vgn vgp OUTP OUTN VCM IB AVDD AVSS opamp

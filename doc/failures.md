@@ -255,10 +255,12 @@ A DAC2 unit of 14u/10.8u (DAC1's width, the length setting the ratio) read -1.4 
 +3.8 % (ss_cold) against 0.392 of a DAC1 unit, because the kit's length dependence of the
 threshold differs between its process corners. Seven 14u/8u devices in a series-parallel group
 held the ratio within 0.6 %, but put 5500 um2 of gate on VBD, which then took about 3 us to
-settle after the supply ramp. The unit is now one 11.7u/8u device: at DAC1's length the width
-shift between 11.7 and 14 um moves the ratio by about 2 % over the corners, and dac1_match reads
-0.3 to 1.1 % nominal and at most 1.42 % over 5 samples. Note that the width shift is steep here
-(about 1 % for 0.1 um near 11.7 um), so a drawn DAC2 must keep exactly this width.
+settle after the supply ramp. The unit is now one 11.63u/8u device: at DAC1's length the width
+shift between 11.63 and 14 um moves the ratio by about 2 % over the corners, and dac1_match
+reads -1.1 to +1.0 % (nominal, signed). Note that the width shift is steep here (about 1 % for
+0.1 um near 11.7 um), so a drawn DAC2 must keep exactly this width. The integrator2 sinks on
+VBD are one DAC2 unit each, which puts OA2's virtual grounds at 0.30 to 0.31 V, as in the first
+cut (0.30 to 0.32 V); they were 4.48u/8u beside the 4.4u halves.
 
 ## VBD noise at the signal code
 With 2k - 7 = 5 the VBD noise moves five cells' worth of current together. On the first cut's
