@@ -36,7 +36,8 @@ EI2N  i2n_s vcms servo2 0 -0.5
 
 * PIN CURRENTS
 * The C1 arrays carry no DC current, so the two pin currents differ by the DAC1 differential
-* current less the lift imbalance, which is the same at every step. Rin does not enter.
+* current less the lift imbalance, which is the same at every step. Rin does not enter. The
+* integrator2 pins carry DAC2's differential current and the sinks' imbalance in the same way.
 VSENSEP inp_s inp 0
 VSENSEN inn_s inn 0
 VSENSE2P i2p_s i2p 0
