@@ -288,4 +288,6 @@ bench's reference rppd N times shorter, scratch copies of the bench) the signal 
 
 The larger current also speeds VBD up. A bench-side copy of a half (gate on VBD, drain held at
 0.28 V) settles within 0.1 % 950 ns after a 20 ns supply ramp at tt with N = 1 (679 ns on the
-first cut's circuit) and 244 ns with N = 8 (schematic decks outside the sign-off benches).
+first cut's circuit), 244 ns with N = 8 and 209 ns with N = 16 (schematic decks outside the
+sign-off benches). N = 16 means 228.8 uA into IDAC and 32 reference diodes, and the pin-side rppd
+can then shrink to 2u/1u so that the pin stays near VBD + 30 mV.
