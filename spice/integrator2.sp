@@ -32,8 +32,8 @@ Xdac2 vgn vgp SELQ0 SELQ1 SELQ2 SELQ3 SELQ4 SELQ5 SELQ6 SELQB0 SELQB1 SELQB2 SEL
 
 * COMMON-MODE SINK
 * One DAC2 unit (5.6 uA) a side holds the virtual grounds near 0.3 V, where OA2's tail keeps its
-* margin. Together with the 3.5 DAC2 units a side this matches the 8 uA a side that the first
-* cut's weak DAC2 needed.
+* margin. Each side then carries about 25 uA with DAC2's 3.5 units, as the first cut did with
+* 8 uA sinks and its weak DAC2.
 XMsinkp vgp VBD AVSS AVSS sg13_lv_nmos w=11.63u l=8u ad=3.373p as=3.373p pd=23.84u ps=23.84u
 XMsinkn vgn VBD AVSS AVSS sg13_lv_nmos w=11.63u l=8u ad=3.373p as=3.373p pd=23.84u ps=23.84u
 
