@@ -89,6 +89,46 @@ def test_dac1_output_outside_window_fails(out_p, out_n):
         blocks.dac1_currents(dac1_sweep(np.full(7, 14.3e-6), out_p=out_p, out_n=out_n))
 
 
+def test_dac2_currents_change_sign():
+    currents = 5.6e-6 * (1 + 0.003 * np.array([1, -2, 0, 3, -1, 2, -3]))
+    swept = dac1_sweep(np.full(7, 14.3e-6))
+    swept["difference2"] = -np.array([2 * currents[k] - currents.sum() for k in range(7)])
+    swept["out2_p"], swept["out2_n"] = np.full(7, 0.002), np.full(7, -0.002)
+    assert blocks.dac2_currents(swept) == pytest.approx(currents, rel=1e-12)
+    swept["difference2"] = -swept["difference2"]
+    with pytest.raises(mismatch.MismatchError):
+        blocks.dac2_currents(swept)
+
+
+@pytest.mark.parametrize("dac1, dac2, error", [
+    (np.full(7, 14.3e-6), np.full(7, 5.6e-6), 0.0),
+    (np.full(7, 14.3e-6), np.full(7, 2.8e-6), -0.5),
+    (np.full(7, 7.15e-6), np.full(7, 5.6e-6), 1.0),
+])
+def test_dac2_ratio_error_known(dac1, dac2, error):
+    assert blocks.dac2_ratio_error(dac1, dac2) == pytest.approx(error, abs=1e-12)
+
+
+@pytest.mark.parametrize("dac1, dac2", [([], [5.6e-6]), ([14.3e-6], [math.nan]), ([14.3e-6], [-5.6e-6])])
+def test_dac2_ratio_error_bad_input_fails(dac1, dac2):
+    with pytest.raises(mismatch.MismatchError):
+        blocks.dac2_ratio_error(dac1, dac2)
+
+
+def test_saturation_margin_is_the_worst_in_either_order():
+    waves = {"a": np.array([0.09, 0.07, 0.08]), "b": np.array([0.12, 0.11, 0.05])}
+    assert blocks.saturation_margin(waves, ("a", "b")) == pytest.approx(0.05)
+    waves["a"], waves["b"] = waves["b"][::-1], waves["a"][::-1]
+    assert blocks.saturation_margin(waves, ("a", "b")) == pytest.approx(0.05)
+
+
+def test_saturation_margin_missing_or_garbled_fails():
+    with pytest.raises(mismatch.MismatchError):
+        blocks.saturation_margin({"a": np.array([0.1])}, ("a", "b"))
+    with pytest.raises(mismatch.MismatchError):
+        blocks.saturation_margin({"a": np.array([0.1, math.nan])}, ("a",))
+
+
 def test_dac1_missing_or_wrong_selection_fails():
     swept = dac1_sweep(np.full(7, 14.3e-6))
     del swept["difference"]
@@ -260,6 +300,25 @@ def test_bench_deck_with_its_own_control(tmp_path):
     assert f".include {deck.SPICE / 'integrator2.sp'}" in text
     assert "write noise_totals.raw all" not in text
     assert text.endswith("CQN   o2n 0 285f\n\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("count", [4, 6, 7])
+def test_input_noise_deck_sets_its_code(tmp_path, count):
+    lines = blocks.input_noise_deck(environment(tmp_path), count).splitlines()
+    control = lines[lines.index(".control"):]
+    assert control.index(f"alter vcount dc = {count}") < control.index("op")
+    assert sum(line.startswith("alter vcount") for line in control) == 1
+    assert any(line.startswith("VCOUNT count 0") for line in lines)
+
+
+def test_input_noise_deck_defaults_to_the_signal_code(tmp_path):
+    assert "alter vcount dc = 6" in blocks.input_noise_deck(environment(tmp_path))
+
+
+@pytest.mark.parametrize("count", [-1, 8, 2.5])
+def test_input_noise_deck_refuses_other_counts(tmp_path, count):
+    with pytest.raises(deck.SimulationError):
+        blocks.input_noise_deck(environment(tmp_path), count)
 
 
 @pytest.mark.parametrize("build", [

@@ -239,3 +239,55 @@ state back when a step is rejected, and that an output event posted from such a 
 The bench now puts the logic's 3.2 ns in the input bridge and gives d_cosim 10 ps, so the
 Verilator model runs 3.2 ns after THERM and CLK move, when the comparators are quiet. SEL reaches
 the retimer at the same time as before.
+
+## DAC1 sources at the edge of saturation
+The 4.4u/8u halves ran at Vgs - Vt of 0.28 V (tt) to 0.34 V (ss_hot) with Vds near 0.26 V, so at
+ss_hot Vds sat 48 mV below Vdsat (single-device deck at the bench's virtual-ground level). We
+widened the halves to 14u/8u and the switches to 2u/0.13u. At equal length the Vt term of the
+current mismatch stays put, while the wider device lowers Vgs - Vt to 0.15 to 0.18 V and the
+wider switch gives about 10 mV more Vds. The dac1_match bench (extracted integrator1) now reads
+a worst Vds - Vdsat of 66 mV at ss_hot and 109 to 155 mV elsewhere, and the worst unit error
+over 5 samples is 0.61 % at ss_cold. The cost is noise: DAC1's share at 85 C rose from 43 to
+50 uVrms at tt, since gm/I went from 7.0 to 11.5.
+
+## DAC2 ratio and the kit's length dependence
+A DAC2 unit of 14u/10.8u (DAC1's width, the length setting the ratio) read -1.4 % (ff_cold) to
++3.8 % (ss_cold) against 0.392 of a DAC1 unit, because the kit's length dependence of the
+threshold differs between its process corners. Seven 14u/8u devices in a series-parallel group
+held the ratio within 0.6 %, but put 5500 um2 of gate on VBD, which then took about 3 us to
+settle after the supply ramp. The unit is now one 11.63u/8u device: at DAC1's length the width
+shift between 11.63 and 14 um moves the ratio by about 2 % over the corners, and dac1_match
+reads -1.1 to +1.0 % (nominal, signed). Note that the width shift is steep here (about 1 % for
+0.1 um near 11.7 um), so a drawn DAC2 must keep exactly this width. The integrator2 sinks on
+VBD are one DAC2 unit each, which puts OA2's virtual grounds at 0.30 to 0.31 V, as in the first
+cut (0.30 to 0.32 V); they were 4.48u/8u beside the 4.4u halves.
+
+## VBD noise at the signal code
+With 2k - 7 = 5 the VBD noise moves five cells' worth of current together. On the first cut's
+circuit (4.4u/8u halves) the three-code noise bench read 85.9, 90.8 and 80.2 uVrms at tt, ss_hot
+and ff_cold (85 C) at that code, against 66.3, 70.3 and 62.2 uVrms balanced. After the DAC1
+repair it reads 100.8, 106.4 and 95.2 uVrms, because VBD's share grows with the cells' gm/I: at
+tt the two reference diodes give 69.6 uVrms and the bench's IDAC reference resistor 25.0 uVrms.
+OA1's share fell from 42.7 to 29.5 uVrms at tt, since the saturated cells no longer load the
+virtual grounds. Moving the 2 kohm rppd to the pin side of the diodes took its noise out of VBD
+(104.6 uVrms before that move at tt), since the pin's current is forced.
+
+A mirror inside the bias block cannot lower the diodes' share by much, because it copies the
+pin device's own relative noise. About 0.3 V across the pin device (high Vov or rppd
+degeneration) leaves about a quarter of a cell's noise power, and the mirrored current spread
+by 11 % over the corners against the pin in a first sizing. More current from the pin does
+work. With the pin current and the number of 14u/8u reference diodes both raised by N (the
+bench's reference rppd N times shorter, scratch copies of the bench) the signal code reads:
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 1 | 100.8 | 106.4 | 95.2 |
+| 4 | 82.8 | 88.2 | 77.6 |
+| 8 | 76.5 | 81.6 | |
+| 16 | 72.8 | 77.7 | 68.0 |
+
+The larger current also speeds VBD up. A bench-side copy of a half (gate on VBD, drain held at
+0.28 V) settles within 0.1 % 950 ns after a 20 ns supply ramp at tt with N = 1 (679 ns on the
+first cut's circuit), 244 ns with N = 8 and 209 ns with N = 16 (schematic decks outside the
+sign-off benches). N = 16 means 228.8 uA into IDAC and 32 reference diodes, and the pin-side rppd
+can then shrink to 2u/1u so that the pin stays near VBD + 30 mV.
