@@ -13,6 +13,7 @@ WINDOW_MV = 20.0
 TRIM_PARAMETERS = ".param trim_bit0=1 trim_bit1=1 trim_bit2=0"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PROBE_PORTS = ("cmprobe_sense", "cmprobe_gate")
+OP_FILE = "op.txt"
 
 STAGES = {
     "integrator1": {
@@ -262,7 +263,11 @@ def phase_margin(freq, loop):
     if not -150 < phase[0] < 10:
         raise LoopError(f"loop gain {loop[0]:.3g} at {freq[0]:g} Hz: phase {phase[0]:.0f} deg is not that of negative feedback")
     at = float(np.interp(np.log(crossover), np.log(freq), phase))
-    return crossover, 180.0 + at
+
+    # The margin is the distance from -180 deg, so the phase is taken modulo 360. With the CMFB
+    # gate opened, the rest of the circuit can hold a right-half-plane pair (the input pair's
+    # own common-mode path at ss_cold), whose phase rises by 360 deg on the way to crossover.
+    return crossover, 180.0 + (at + 180.0) % 360.0 - 180.0
 
 
 # DECK
@@ -331,12 +336,15 @@ def control(stage, names, replicas):
              f"save {saves} {' '.join(replicas['saved'])}", "op"]
 
     # Output levels against VCM, the replicas' Vds and Vdsat
-    lines += [f"let out1p_mv = 1000*(v(o1p) - v(vcm))", f"let out1n_mv = 1000*(v(o1n) - v(vcm))",
-              f"let out2p_mv = 1000*(v(o2p) - v(vcm))", f"let out2n_mv = 1000*(v(o2n) - v(vcm))",
-              "print out1p_mv out1n_mv out2p_mv out2n_mv"]
+    # Written to their own file, because the solver's notes on stderr can land inside a line of the log
+    printed = []
+    for output in ("o1p", "o1n", "o2p", "o2n"):
+        lines.append(f"let out{output[1:]}_mv = 1000*(v({output}) - v(vcm))")
+        printed.append(f"out{output[1:]}_mv")
     for name, (device, model) in replicas["devices"].items():
-        lines += [f"let {name}_vds = @n.{device}.n{model}[vds]", f"let {name}_vdss = @n.{device}.n{model}[vdss]",
-                  f"print {name}_vds {name}_vdss"]
+        lines += [f"let {name}_vds = @n.{device}.n{model}[vds]", f"let {name}_vdss = @n.{device}.n{model}[vdss]"]
+        printed += [f"{name}_vds", f"{name}_vdss"]
+    lines += [f"print {name} {'>' if index == 0 else '>>'} {OP_FILE}" for index, name in enumerate(printed)]
 
     drive = [f"let x = v({vgn}) - v({vgp})", f"let y = v({outp}) - v({outn})",
              f"let v0 = {probes['v0']}", f"let i0 = {probes['i0']}"]
@@ -345,10 +353,10 @@ def control(stage, names, replicas):
               "alter @iop[acmag]=0.5", "alter @ion[acmag]=0.5", "alter @ion[acphase]=180",
               "ac dec 40 1meg 10g", *drive, "wrdata inject.txt x y v0 i0",
               "alter @iop[acmag]=0", "alter @ion[acmag]=0",
-              "alter @vcmprobe[acmag]=1", "ac dec 40 1meg 10g",
+              "alter @vcmprobe[acmag]=1", "ac dec 40 1k 10g",
               "let sense = v(cmprobe_s)", "let gate = v(cmprobe_g)", "wrdata cm_voltage.txt sense gate",
               "alter @vcmprobe[acmag]=0",
-              "alter @icmprobe[acmag]=1", "ac dec 40 1meg 10g",
+              "alter @icmprobe[acmag]=1", "ac dec 40 1k 10g",
               "let source = i(vcmprobe)", "wrdata cm_current.txt source",
               "alter @icmprobe[acmag]=0"]
     return lines
@@ -404,8 +412,12 @@ def opamp_nets(opamp_lines, device):
     return [net for net in words[1:5] if net.upper() not in ("AVDD", "AVSS")]
 
 
-def code_figures(folder, text, stage):
-    """Figures of one code's run from its log and wrdata files."""
+def code_figures(folder, stage):
+    """Figures of one code's run from its operating-point and wrdata files."""
+    path = Path(folder) / OP_FILE
+    if not path.is_file():
+        raise LoopError(f"{OP_FILE} was not written")
+    text = path.read_text()
     levels = blocks.printed(text, ("out1p_mv", "out1n_mv", "out2p_mv", "out2n_mv"))
     result = {"levels_mv": levels}
     margins = {}
@@ -420,9 +432,9 @@ def code_figures(folder, text, stage):
     freq_inject, inject = read_wrdata(Path(folder) / "inject.txt", ("x", "y", "v0", "i0"))
     freq_voltage, voltage = read_wrdata(Path(folder) / "cm_voltage.txt", ("sense", "gate"))
     freq_current, current = read_wrdata(Path(folder) / "cm_current.txt", ("source",))
-    for other in (freq_inject, freq_voltage, freq_current):
-        if other.shape != freq.shape or not np.allclose(other, freq):
-            raise LoopError("the four AC runs have different frequency grids")
+    for one, other in ((freq, freq_inject), (freq_voltage, freq_current)):
+        if one.shape != other.shape or not np.allclose(one, other):
+            raise LoopError("the two runs of a loop have different frequency grids")
 
     gain, beta = differential_gain(drive, inject)
     ugb = unity_crossing(freq, np.abs(gain))
@@ -433,7 +445,7 @@ def code_figures(folder, text, stage):
     result["fc_hz"], result["pm_deg"] = phase_margin(freq, gain * beta)
 
     tv, ti = injection_ratios(voltage["sense"], voltage["gate"], current["source"])
-    result["cm_fc_hz"], result["cm_pm_deg"] = phase_margin(freq, middlebrook(tv, ti))
+    result["cm_fc_hz"], result["cm_pm_deg"] = phase_margin(freq_voltage, middlebrook(tv, ti))
     return result
 
 
@@ -464,8 +476,8 @@ def run_stage(env, stage, margin_names):
         folder.mkdir(exist_ok=True)
         path = folder / f"{STAGES[stage]['circuit']}_code{code}.sp"
         path.write_text(build_deck(env, stage, code))
-        text = deck.run_ngspice(path, path.with_suffix(".log"))
-        found = code_figures(folder, text, stage)
+        deck.run_ngspice(path, path.with_suffix(".log"))
+        found = code_figures(folder, stage)
         for name, value in found["levels_mv"].items():
             print(f"code{code}_{name} = {value:.4g}")
         bad = outside_window(found["levels_mv"])
