@@ -379,9 +379,9 @@ via(2, 18.0, PORT_Y, "VCM")
 wire("Metal4", 18.0, PORT_Y, 92.0, PORT_Y, "VCM")
 
 for side, out, o1, fold in ((-1, "OUTP", "o1a", "fa"), (1, "OUTN", "o1b", "fb")):
-    cascode = Transistor("nmos", 6, 0.13, 2, -30.0 if side < 0 else 28.68, YC, o1, "vbnc", fold,
+    cascode = Transistor("nmos", 12, 0.13, 2, -30.0 if side < 0 else 28.68, YC, o1, "vbnc", fold,
                          drain_y=YC + 2.2, source_y=YC + 0.6)
-    output = Transistor("nmos", 60, 0.13, 10, -39.0 if side < 0 else 33.6, YC, out, o1, "AVSS",
+    output = Transistor("nmos", 40, 0.13, 10, -39.0 if side < 0 else 33.6, YC, out, o1, "AVSS",
                         drain_y=YC + 4.6, source_y=YC + 1.0)
     wire("Metal2", side * 31.5, YC + 0.6, cascode.columns[0 if side < 0 else -1], YC + 0.6, fold)
     wire("Metal2", cascode.columns[1], YC + 2.2, side * 27.0, YC + 2.2, o1)
@@ -398,7 +398,7 @@ wire("Metal2", -54.47, LANE_VBQ, -6.0, LANE_VBQ, "vbq")
 # NMOS bias, left
 mb2 = Transistor("nmos", 8, 4, 2, -66.0, YC, "vbn", "vbn", "AVSS", drain_y=YC + 2.4, source_y=YC + 0.8)
 mb12 = Transistor("nmos", 16, 1, 4, -56.0, YC, "vbq", "vbq", "AVSS", drain_y=YC + 2.4, source_y=YC + 0.8)
-mb4 = Transistor("nmos", 4, 0.13, 1, -47.0, YC, "vbnc", "vbnc", "nb4", drain_y=YC + 3.0, source_y=YC + 1.0)
+mb4 = Transistor("nmos", 6, 0.13, 1, -47.0, YC, "vbnc", "vbnc", "nb4", drain_y=YC + 3.0, source_y=YC + 1.0)
 mb5 = Transistor("nmos", 0.5, 1, 1, -45.0, YC, "nb4", "vbnc", "AVSS", drain_y=YC + 1.0, source_y=YC + 2.0)
 wire("Metal2", mb2.columns[0], YC + 0.8, mb12.columns[-1], YC + 0.8, "AVSS")
 wire("Metal2", mb4.columns[0], YC + 1.0, mb5.columns[1], YC + 1.0, "nb4")
@@ -463,7 +463,7 @@ wire("Metal4", -41.0, PORT_Y, -92.0, PORT_Y, "IB")
 # PMOS bias, right: cascode and output-load gates
 mb7 = Transistor("pmos", 8, 0.2, 1, 44.0, YD, "vbpc", "vbpc", "pb7", drain_y=YD + 2.0, source_y=YD + 0.5)
 mb8 = Transistor("pmos", 1, 0.5, 1, 46.5, YD, "pb7", "vbpc", "AVDD", drain_y=YD + 0.5, source_y=RAIL_Y)
-mb10 = Transistor("pmos", 4.44, 0.2, 1, 50.0, YD, "vbp2", "vbp2", "AVDD", drain_y=YD + 2.0, source_y=RAIL_Y)
+mb10 = Transistor("pmos", 2.6, 0.2, 1, 50.0, YD, "vbp2", "vbp2", "AVDD", drain_y=YD + 2.0, source_y=RAIL_Y)
 wire("Metal2", mb7.columns[0], YD + 0.5, mb8.columns[1], YD + 0.5, "pb7")
 riser("vbpc", 44.6, YD + 2.0, LANE_VBPC, taps=[mb7.gate_y])
 wire("Metal2", mb8.gates[0], mb8.gate_y, mb6.columns[1], mb8.gate_y, "vbpc")
@@ -475,8 +475,8 @@ riser("vbp2", 50.6, YD + 2.0, LANE_VBP2, taps=[mb10.gate_y])
 wire("Metal4", -60.71, NCMS_Y, 60.71, NCMS_Y, "xoa_ncms")
 wire("Metal2", -24.25, AVDD_TOP_Y, 24.25, AVDD_TOP_Y, "AVDD")
 for side, out, o1, cz, spa, sq in ((-1, "OUTP", "o1a", "cza", "spa", "sq3"), (1, "OUTN", "o1b", "czb", "spb", "sq4")):
-    capacitor(15.5, at(side, 39.5, 15.5), YE)
-    capacitor(10, at(side, 4.5, 10), YE)
+    capacitor(18, at(side, 39.5, 18), YE)
+    capacitor(14, at(side, 4.5, 14), YE)
 
     # Nulling resistor and source degeneration
     zero = resistor(1, 3.5, side * 27.0 - 0.5, YE)
