@@ -257,10 +257,10 @@ def phase_margin(freq, loop):
     crossover = unity_crossing(freq, np.abs(loop))
     if crossover is None:
         raise LoopError("loop gain never falls through 1")
-    # A dominant pole below the sweep leaves up to -90 deg at its start, while positive
-    # feedback would start near 0 or +90 deg.
+    # A dominant pole below the sweep leaves up to -90 deg at its start, and the integrating
+    # network's feed-forward some lead, while positive feedback starts near 180 or +90 deg.
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if not -150 < phase[0] < 10:
+    if not -135 < phase[0] < 45:
         raise LoopError(f"loop gain {loop[0]:.3g} at {freq[0]:g} Hz: phase {phase[0]:.0f} deg is not that of negative feedback")
     at = float(np.interp(np.log(crossover), np.log(freq), phase))
 

@@ -239,3 +239,51 @@ state back when a step is rejected, and that an output event posted from such a 
 The bench now puts the logic's 3.2 ns in the input bridge and gives d_cosim 10 ps, so the
 Verilator model runs 3.2 ns after THERM and CLK move, when the comparators are quiet. SEL reaches
 the retimer at the same time as before.
+
+## Loop margins at a trim code the chip does not run
+The loop benches held both integrators at trim code 3, while the replica chooses code 6 at
+ff_cold. Run at codes 0 and 7 (extracted, int1_loop at commit 2ef39fa), the first integrator's
+differential margin at ff_cold was 49.4 deg at code 0 and 44.3 deg at code 7, under the locked
+45 deg, because the larger C1 raises the feedback factor from 0.78 to 0.83. The benches now run
+both integrators at codes 0 and 7 and judge the worse.
+
+## Common-mode margin read from two probes
+The common-mode margin came from vs/(vr - vs), an AC at the VCM pin read against the sense node.
+The loop is not opened there, and the CMFB pair's tail moves with the injection, so the ratio
+read high: at ff_cold, code 3, it gave 66.1 deg where a voltage and current double injection at
+the CMFB pair's gates gave 50.1 deg (extracted, the old op-amp). The benches now copy the netlist
+they are given, move the gates of the CMFB pair to a node of their own and inject between it and
+the sense node. In the extracted first integrator the pair is eight separate fingers, and every
+MOS gate on xoa_ncms is moved, so the copy fails if that net ever reaches a channel.
+
+## A common-mode loop that starts with an unstable pair
+At ss_cold the double injection first stopped the bench: the phase at 1 MHz was -170 deg with a
+loop gain of 734. Swept from 1 kHz, the loop gain is flat at 1100 up to 100 kHz and then passes a
+resonance near 600 kHz where its phase rises by 180 deg, which is the signature of a
+right-half-plane pair in the circuit with the CMFB opened. The input pair's own common-mode path
+(output, C1, virtual grounds, tail) closes a positive loop when the CMFB is gone. The closed loop
+is stable, and the distance from -180 deg at crossover is still the margin, so the benches take
+the phase modulo 360 deg and sweep the common-mode loop from 1 kHz.
+
+## Solver notes inside a printed figure
+At tt, code 7, the operating point needed gmin stepping, and ngspice's note on stderr landed in
+the middle of the line "sink0_vds = ..." of the log, so the figure could not be read. The loop
+benches now print their operating-point figures into a file of their own.
+
+## Thin headroom under the first stage
+The fold sinks sat 29 mV above Vdsat at ss_cold and the NMOS cascodes 33 mV at ss_hot. Only 0.50 V
+of Vgs of the output NMOS lay under the first-stage output at ss_hot, while the sinks (4 um long,
+in strong inversion) need 0.27 V and the cascodes 0.16 V. A narrower output NMOS (40u instead of
+60u) at a higher current (about 830 uA a side at tt, from 500 uA) raises that node, twice as wide
+cascodes (12u) need less Vds, and the cascode bias diode (6u) runs at the cascodes' current
+density. The sinks now keep 64 mV at ss_cold and the cascodes 83 mV at ss_hot (extracted).
+
+## Miller capacitance against the fold pole
+The first integrator's margin at ff_cold, code 7, was limited by the fold node, where the
+cascodes carry only 30 uA into the input pair's and sinks' drain capacitance. A larger nulling
+resistor moved the op-amp's gain crossing to 1.4 GHz and left 5 deg, and a smaller one gained
+nothing. More output-stage current alone gave 1.5 deg. The Miller capacitors grew from 0.36 to
+0.49 pF, which cost OA1's ugb 4 % at ss_hot (318 to 307 MHz) because the output stage is faster,
+and gave 61 deg at ff_cold, code 7. The sense bypass grew from 150 to 290 fF, which moved the
+sense network's pole and zero below the common-mode crossover and raised that margin from 48 to
+58 deg at ss_hot.
