@@ -20,6 +20,7 @@ STAGES = {
         "circuit": "int1_loop",
         "instance": "xint1",
         "vg": ("vgp", "vgn"),
+        "vg_figure": "vg1_cm_v",
         "out": ("o1p", "o1n"),
         "v0": "v(inp) - v(inn)",
         "i0": "(v(inp_s) - v(inp) - v(inn_s) + v(inn))/200",
@@ -32,6 +33,7 @@ STAGES = {
         "circuit": "int2_loop",
         "instance": "xint2",
         "vg": ("vgp", "vgn"),
+        "vg_figure": "vg2_cm_v",
         "out": ("o2p", "o2n"),
         "v0": "v(i2p) - v(i2n)",
         "i0": "(i(vi2p) - i(vi2n))/2",
@@ -341,6 +343,8 @@ def control(stage, names, replicas):
     for output in ("o1p", "o1n", "o2p", "o2n"):
         lines.append(f"let out{output[1:]}_mv = 1000*(v({output}) - v(vcm))")
         printed.append(f"out{output[1:]}_mv")
+    lines.append(f"let vg_cm_v = (v({vgp}) + v({vgn}))/2")
+    printed.append("vg_cm_v")
     for name, (device, model) in replicas["devices"].items():
         lines += [f"let {name}_vds = @n.{device}.n{model}[vds]", f"let {name}_vdss = @n.{device}.n{model}[vdss]"]
         printed += [f"{name}_vds", f"{name}_vdss"]
@@ -419,7 +423,7 @@ def code_figures(folder, stage):
         raise LoopError(f"{OP_FILE} was not written")
     text = path.read_text()
     levels = blocks.printed(text, ("out1p_mv", "out1n_mv", "out2p_mv", "out2n_mv"))
-    result = {"levels_mv": levels}
+    result = {"levels_mv": levels, "vg_cm_v": blocks.printed(text, ("vg_cm_v",))["vg_cm_v"]}
     margins = {}
     for group, members in STAGES[stage]["replicas"].items():
         names = [f"{group}{index}_{kind}" for index in range(len(members)) for kind in ("vds", "vdss")]
@@ -490,6 +494,7 @@ def run_stage(env, stage, margin_names):
         print(f"loop_fc_code{code}_mhz = {found['fc_hz'] / 1e6:.4g}")
         print(f"cm_fc_code{code}_mhz = {found['cm_fc_hz'] / 1e6:.4g}")
         print(f"beta_code{code} = {found['beta']:.4g}")
+        print(f"{STAGES[stage]['vg_figure']}_code{code} = {found['vg_cm_v']:.4g}")
         for group, value in found["device_margin_mv"].items():
             print(f"{margin_names[group]}_code{code}_mv = {value:.4g}")
         per_code[code] = found
@@ -499,6 +504,8 @@ def run_stage(env, stage, margin_names):
     print(f"cm_pm_deg = {figures['cm_pm_deg'][0]:.4g}")
     print(f"ugb_mhz = {figures['ugb_hz'][0] / 1e6:.4g}")
     print(f"beta = {per_code[figures['ugb_hz'][1]]['beta']:.4g}")
+    # The higher virtual ground leaves the input pair's tail the less headroom
+    print(f"{STAGES[stage]['vg_figure']} = {max(found['vg_cm_v'] for found in per_code.values()):.4g}")
     for group in STAGES[stage]["replicas"]:
         print(f"{margin_names[group]}_mv = {figures[f'{group}_margin_mv'][0]:.4g}")
     return figures

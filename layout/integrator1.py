@@ -522,7 +522,10 @@ for cell_index in range(7):
 for net, layer, x, y in pins:
     label(net, layer, x, y, pin=True)
 for net, layer, x, y in (("vgp", "Metal3", -11.0, 30.0), ("vgn", "Metal3", 11.0, 30.0),
-                         ("xoa_ncms", "Metal4", 0.0, NCMS_Y)):
+                         ("xoa_ncms", "Metal4", 0.0, NCMS_Y),
+                         ("xoa_fa", "Metal2", -13.0, YB + 2.0), ("xoa_fb", "Metal2", 0.0, YB + 3.2),
+                         ("xoa_o1a", "Metal2", -32.0, LANE_O1), ("xoa_o1b", "Metal2", 32.0, LANE_O1),
+                         ("xoa_vbn", "Metal2", 0.0, YB - 0.38), ("xoa_vbnc", "Metal2", 0.0, LANE_VBNC)):
     label(net, layer, x, y)
 
 
