@@ -407,7 +407,7 @@ def build_deck(env, stage, code):
         "* COMMON-MODE INJECTION", "* VCMPROBE in series from the sense node to the CMFB pair's gates, ICMPROBE into the gates",
         "VCMPROBE cmprobe_g cmprobe_s dc 0 ac 0", "ICMPROBE 0 cmprobe_g dc 0 ac 0", "",
         "* DEVICE REPLICAS", *replica, ""])
-    section = control(stage, lambda net: names(net), {"devices": devices, "saved": sorted(set(saved))})
+    section = control(stage, names, {"devices": devices, "saved": sorted(set(saved))})
     return circuit + "\n" + extra + "\n.control\n" + "\n".join(section) + "\n.endc\n.end\n"
 
 

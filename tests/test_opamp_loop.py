@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from imprill import opamp_loop
+from imprill import deck, opamp_loop
 
 FREQ = np.logspace(6, 10, 1601)
 
@@ -251,3 +251,40 @@ def test_replica_follows_the_device_line():
                      "Xrep repd repg 0 0 sg13_lv_nmos w=32u l=1u ng=8"]
     with pytest.raises(opamp_loop.LoopError):
         opamp_loop.replica_lines(opamp, "XRSA", "rep", str)
+
+
+# WHOLE DECKS
+def schematic_environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n.param dvdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {deck.SPICE / 'integrator1.sp'}\n")
+    return {"header": header, "netlist": netlist, "dir": tmp_path, "vdd": 1.2, "dvdd": 1.2,
+            "temp": 27.0, "corner": "tt"}
+
+
+@pytest.mark.parametrize("stage, instance, code, bits", [
+    ("integrator1", "Xint1", 7, "trim_bit0=1 trim_bit1=1 trim_bit2=1"),
+    ("integrator2", "Xint2", 0, "trim_bit0=0 trim_bit1=0 trim_bit2=0"),
+])
+def test_deck_opens_the_stage_under_test(tmp_path, stage, instance, code, bits):
+    text = opamp_loop.build_deck(schematic_environment(tmp_path), stage, code)
+    lines = text.splitlines()
+    assert f".param {bits}" in lines
+    assert text.count("set num_threads=1") == 1
+    assert text.rstrip().endswith(".end")
+    assert ".subckt opamp_cmprobe INP INN OUTP OUTN VCM IB AVDD AVSS ncms ncms_gate" in lines
+    assert "XMQ1 vcmfb ncms_gate cmt AVSS sg13_lv_nmos w=32u l=1u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u" in lines
+    probed = [line for line in lines if line.startswith(f"{instance} ")]
+    assert len(probed) == 1 and probed[0].endswith(f"cmprobe_s cmprobe_g {stage}_cmprobe")
+    other = "Xint2" if instance == "Xint1" else "Xint1"
+    assert not any(line.startswith(other) and "cmprobe" in line for line in lines)
+    assert "VCMPROBE cmprobe_g cmprobe_s dc 0 ac 0" in lines
+    assert "ICMPROBE 0 cmprobe_g dc 0 ac 0" in lines
+
+
+def test_deck_replicas_read_the_op_amp_nets(tmp_path):
+    text = opamp_loop.build_deck(schematic_environment(tmp_path), "integrator1", 0)
+    assert "Erepsink0d repsink0d 0 xint1.xoa.fa 0 1" in text
+    assert "Erepcascode1s repcascode1s 0 xint1.xoa.fb 0 1" in text
+    assert "let sink0_vdss = @n.xrepsink0.nsg13_lv_nmos[vdss]" in text
