@@ -277,6 +277,9 @@ in strong inversion) need 0.27 V and the cascodes 0.16 V. A narrower output NMOS
 60u) at a higher current (about 830 uA a side at tt, from 500 uA) raises that node, twice as wide
 cascodes (12u) need less Vds, and the cascode bias diode (6u) runs at the cascodes' current
 density. The sinks now keep 64 mV at ss_cold and the cascodes 83 mV at ss_hot (extracted).
+Each op-amp now draws 2.13 mA at tt against 1.48 mA before (operating point at code 3, schematic),
+so the two take 1.55 mW more. The outputs' common mode sits up to 15.7 mV from VCM at ss_cold
+(7.9 mV before), still inside the loop benches' 20 mV window.
 
 ## Miller capacitance against the fold pole
 The first integrator's margin at ff_cold, code 7, was limited by the fold node, where the
