@@ -250,8 +250,8 @@ both integrators at codes 0 and 7 and judge the worse.
 ## Common-mode margin read from two probes
 The common-mode margin came from vs/(vr - vs), an AC at the VCM pin read against the sense node.
 The loop is not opened there, and the CMFB pair's tail moves with the injection, so the ratio
-read high: at ff_cold, code 3, it gave 66.1 deg where a voltage and current double injection at
-the CMFB pair's gates gave 50.1 deg (extracted, the old op-amp). The benches now copy the netlist
+read high: at ff_cold it gave 66.1 deg at code 3, where a voltage and current double injection
+at the CMFB pair's gates gives 50.3 and 50.1 deg at codes 0 and 7 (extracted, the old op-amp). The benches now copy the netlist
 they are given, move the gates of the CMFB pair to a node of their own and inject between it and
 the sense node. In the extracted first integrator the pair is eight separate fingers, and every
 MOS gate on xoa_ncms is moved, so the copy fails if that net ever reaches a channel.
@@ -283,10 +283,11 @@ so the two take 1.55 mW more. The outputs' common mode sits up to 15.7 mV from V
 
 ## Miller capacitance against the fold pole
 The first integrator's margin at ff_cold, code 7, was limited by the fold node, where the
-cascodes carry only 30 uA into the input pair's and sinks' drain capacitance. A larger nulling
-resistor moved the op-amp's gain crossing to 1.4 GHz and left 5 deg, and a smaller one gained
-nothing. More output-stage current alone gave 1.5 deg. The Miller capacitors grew from 0.36 to
-0.49 pF, which cost OA1's ugb 4 % at ss_hot (318 to 307 MHz) because the output stage is faster,
-and gave 61 deg at ff_cold, code 7. The sense bypass grew from 150 to 290 fF, which moved the
-sense network's pole and zero below the common-mode crossover and raised that margin from 48 to
-58 deg at ss_hot.
+cascodes carry only 30 uA into the input pair's and sinks' drain capacitance. In schematic runs
+at ff_cold, code 7, a nulling resistor of 5.5 squares instead of 3.5 moved the op-amp's gain
+crossing to 1.4 GHz and left 5 deg, 2.5 squares gained nothing, and 50 % more output-stage
+current alone gave 1.5 deg. The Miller capacitors grew from 0.36 to 0.49 pF. Since the output
+stage is faster too, OA1's ugb at ss_hot fell only from 318 to 307 MHz, and the margin at
+ff_cold, code 7, is 61 deg (extracted). The sense bypass grew from 150 to 290 fF, which moves the
+sense network's pole and zero further below the common-mode crossover. With the other changes the
+common-mode margin at ss_hot rose from 48 to 58 deg.
