@@ -1,4 +1,10 @@
-"""Second-integrator op-amp loops at trim codes 0 and 7, loaded as by the quantizer."""
+"""Second-integrator op-amp loops at trim codes 0 and 7, loaded as by the quantizer.
+
+Each code runs a deck of its own. The common-mode loop is opened in a private copy of the netlist
+that signoff gives (extracted or schematic), where the CMFB pair's gates move to a node of their
+own, and the loop gain comes from a voltage and a current injection between that node and the
+sense node.
+"""
 
 import sys
 
