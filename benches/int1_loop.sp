@@ -14,7 +14,7 @@ VSIB  ribs 0 0
 FIB   avdd ibias VSIB 1
 RFIB  avdd ibias 10Meg
 VRID  rid  0 1.0
-XRID  rid  rids 0 rppd w=1u l=268.9u b=0
+XRID  rid  rids 0 rppd w=1u l=16.806u b=0
 VSID  rids 0 0
 FID   avdd idac VSID 1
 RFID  avdd idac 10Meg

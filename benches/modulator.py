@@ -14,6 +14,8 @@ RAMP = 20e-9
 RESET_RELEASE = 3.25 * deck.PERIOD
 FIRST_CHECKED = 5          # last edge of the reset synchroniser: the pointer is still 0 here
 CM_WINDOW = 0.020
+DAC_WINDOW = 0.001         # of the settled DAC1 unit current, each period's mean
+PROBE_DRAIN_V = 0.28       # DAC1 tail voltage at tt
 LOGIC_DELAY = 3.2e-9       # therm to sel at the slow corner
 COSIM_DELAY = 10e-12
 COSIM = deck.ROOT / "build" / "cosim" / "dwa_cosim.so"
@@ -38,7 +40,7 @@ def transient_deck(env, codes):
     sel = " ".join(f"sel{k}" for k in range(7))
     therm = " ".join(f"therm{k}" for k in range(7))
     saved = ["v(xmod.out1p)", "v(xmod.out1n)", "v(xmod.out2p)", "v(xmod.out2n)", "v(dvdd_node)", "v(avdd)",
-             "v(dwa_en)", "v(refp)", "v(refn)", "v(rcout)", "i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)"]
+             "v(dwa_en)", "v(refp)", "v(refn)", "v(rcout)", "i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)", "i(vprobe)"]
     saved += [f"v(therm{k})" for k in range(7)] + [f"v(xmod.selq{k})" for k in range(7)]
     saved += [f"v(dout{k})" for k in range(3)] + [f"v(sel{k})" for k in range(7)] + ["v(xmod.clkr)"]
     return f"""* imprill modulator, {CYCLES} cycles from a supply ramp
@@ -69,6 +71,13 @@ Rinn inn_src inn 50
 * REPLICA HELD OFF
 Vrcen rcen 0 0
 Crcout rcout 0 1p
+
+* DAC1 UNIT PROBE
+* A copy of one DAC1 half on VBD, its drain held where the cells' tails sit, so that start-up
+* also waits for the DAC current
+Evbd vbd_copy 0 xmod.vbd 0 1
+Vprobe probe_drain 0 {PROBE_DRAIN_V:g}
+Xprobe probe_drain vbd_copy 0 0 sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
 
 * DUT
 Xmod avdd 0 dvdd_node 0 inp inn vcm refp refn ibias idac clk {trim1} {trim2} rcen rcout
@@ -145,7 +154,9 @@ def analyse(waves, env):
 
     common1 = (waves["v(xmod.out1p)"] + waves["v(xmod.out1n)"]) / 2
     common2 = (waves["v(xmod.out2p)"] + waves["v(xmod.out2n)"]) / 2
-    startup = measure.settling_time(time, [common1, common2], deck.VCM, CM_WINDOW)
+    startup_cm = measure.settling_time(time, [common1, common2], deck.VCM, CM_WINDOW)
+    startup_dac = measure.period_settling_time(time, -waves["i(vprobe)"], period, DAC_WINDOW)
+    startup = max(startup_cm, startup_dac)
 
     swings = {}
     for stage in ("1", "2"):
@@ -156,6 +167,8 @@ def analyse(waves, env):
         "tone_dbfs": tone,
         "power_mw": power * 1e3,
         "startup_ns": startup * 1e9,
+        "startup_cm_ns": startup_cm * 1e9,
+        "startup_dac_ns": startup_dac * 1e9,
         "dwa_errors": dwa_errors,
         "dout_errors": dout_errors,
         "int1_swing_v": swings["1"],

@@ -13,7 +13,7 @@ VREFP = 0.74             # 70 mV quantizer step
 VREFN = 0.46
 FULL_SCALE_V = 0.8        # peak differential
 IBIAS = 20e-6
-IDAC = 14.3e-6
+IDAC = 16 * 14.3e-6
 
 
 class SimulationError(RuntimeError):
@@ -61,7 +61,7 @@ Vibias_sense ibias_top ibias_r 0
 XRibias ibias_r 0 0 rppd w=1u l=77.25u b=0
 Vidac_set idac_top 0 0.4
 Vidac_sense idac_top idac_r 0
-XRidac idac_r 0 0 rppd w=1u l=108.1u b=0
+XRidac idac_r 0 0 rppd w=1u l=6.756u b=0
 """
     for tag in tags:
         text += f"""Fibias{tag} 0 ibias{tag} Vibias_sense 1

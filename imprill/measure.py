@@ -90,6 +90,34 @@ def settling_time(time, signals, target, tolerance):
     return settled - time[0]
 
 
+def period_settling_time(time, values, period, tolerance, final_periods=32):
+    """Start of the first period after which every period's mean stays within a relative tolerance.
+
+    The settled value is the mean of the last final_periods whole periods, so that the
+    switching ripple inside each period does not count.
+    """
+    time = _time_axis(time)
+    values = _finite_array(values, "values")
+    if values.size != time.size:
+        raise MeasureError("values and time differ in length")
+    if period <= 0 or tolerance <= 0:
+        raise MeasureError("period and tolerance must be positive")
+    count = int((time[-1] - time[0]) // period)
+    if count < 2 * final_periods:
+        raise MeasureError(f"record holds {count} periods, {2 * final_periods} needed")
+    starts = time[0] + period * np.arange(count)
+    means = np.array([average(time, values, start, start + period) for start in starts])
+    final = np.mean(means[-final_periods:])
+    if final == 0:
+        raise MeasureError("settled value is zero")
+    outside = np.flatnonzero(np.abs(means / final - 1) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= count - final_periods:
+        raise MeasureError("the value still moves in the periods that define its settled level")
+    return float(starts[outside[-1] + 1] - time[0])
+
+
 def peak_deviation(time, signal, reference, start, stop):
     """Largest |signal - reference| within [start, stop]."""
     time = _time_axis(time)

@@ -190,3 +190,25 @@ def test_average_window_outside_fails():
         measure.average([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
     with pytest.raises(measure.MeasureError):
         measure.average([0.0, 1.0], [1.0, 1.0], 0.8, 0.2)
+
+
+# SETTLING OF A PERIOD MEAN
+def test_period_settling_of_an_exponential_with_ripple():
+    # 10 uA settling with a 100 ns time constant, under a ripple that each period's mean cancels.
+    # The error is 0.1 % at 100 ns x ln(1000) = 691 ns, and the mean of period 55 (687.5 to 700 ns)
+    # is the first inside it.
+    period = 12.5e-9
+    time = np.linspace(0, 200 * period, 200 * 200 + 1)
+    values = 10e-6 * (1 - np.exp(-time / 100e-9)) + 5e-6 * np.sin(2 * np.pi * time / period)
+    settled = measure.period_settling_time(time, values, period, 1e-3)
+    assert settled == pytest.approx(55 * period)
+    assert measure.period_settling_time(time, values, period, 1e-2) < settled
+
+
+def test_period_settling_refuses_a_record_still_moving():
+    period = 12.5e-9
+    time = np.linspace(0, 100 * period, 10001)
+    with pytest.raises(measure.MeasureError):
+        measure.period_settling_time(time, time * 1e3, period, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.period_settling_time(time[:500], time[:500], period, 1e-3)
