@@ -23,7 +23,7 @@ def loop_sqnr_db(fitted):
 def main():
     env = deck.environment()
     search = trim.search(env)
-    op_amps = {stage: blocks.op_amp(env, stage) for stage in blocks.STAGES}
+    op_amps = {stage: blocks.op_amp(env, stage, search.code) for stage in blocks.STAGES}
     fitted, dac_start, pulse_cpu = characterise.fitted_loop(env, search, op_amps)
 
     lines = [("trim_code", search.code)] + characterise.loop_figures(fitted)

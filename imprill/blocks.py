@@ -296,8 +296,8 @@ def input_noise(env):
 
 
 # OP-AMPS IN THEIR INTEGRATOR LOAD
-def op_amp_deck(env, stage):
-    """The stage's loop bench with its differential loop swept from 10 Hz, for the DC gain.
+def op_amp_deck(env, stage, code=3):
+    """The stage's loop bench at a trim code, its differential loop swept from 10 Hz, for the DC gain.
 
     The grid keeps the bench's 40 points a decade on the same frequencies, so ugb comes out as
     the bench reads it.
@@ -321,7 +321,19 @@ def op_amp_deck(env, stage):
         "let dc_gain = amag[0]", "let gain_100hz = amag[40]", "print dc_gain gain_100hz fa beta"]
     # Sparse, not KLU: with KLU the second integrator's gain above 500 MHz came out wrong at
     # ss_cold (ugb 1022 MHz against the bench's 657 MHz), after a singular-matrix warning.
-    return bench_deck(env, probes["bench"], control)
+    return with_trim_code(bench_deck(env, probes["bench"], control), code)
+
+
+def with_trim_code(text, code):
+    """A loop bench's text with its trim lines set to code."""
+    if not 0 <= code <= 7:
+        raise ValueError(f"trim code {code} lies outside 0 to 7")
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(".param trim_bit0=")]
+    if len(found) != 1:
+        raise deck.SimulationError("the loop bench has no single .param line of trim bits")
+    lines[found[0]] = ".param " + " ".join(f"trim_bit{bit}={code >> bit & 1}" for bit in range(3))
+    return "\n".join(lines) + "\n"
 
 
 def op_amp_figures(values):
@@ -335,10 +347,10 @@ def op_amp_figures(values):
     return {"dc_gain": gain, "ugb_hz": values["fa"], "beta": values["beta"]}
 
 
-def op_amp(env, stage):
+def op_amp(env, stage, code=3):
     if stage not in STAGES:
         raise ValueError(f"no op-amp deck for {stage!r}")
-    text = run(env, f"op_amp_{stage}", op_amp_deck(env, stage))
+    text = run(env, f"op_amp_{stage}", op_amp_deck(env, stage, code))
     names = ("out1p_mv", "out1n_mv", "out2p_mv", "out2n_mv", "dc_gain", "gain_100hz", "fa", "beta")
     return op_amp_figures(printed(text, names))
 
@@ -455,15 +467,15 @@ def oa2_swing(env):
 
 
 # ALL BLOCKS
-def measure_all(env):
-    """Every block figure, with the CPU seconds of the ngspice runs behind each."""
+def measure_all(env, code=3):
+    """Every block figure, the op-amps at the trim code given, with the CPU seconds of the ngspice runs behind each."""
     steps = {
         "dac1_unit_currents": dac1_unit_currents,
         "comparator_offsets": comparator_offsets,
         "comparator_noise": comparator_noise,
         "input_noise": input_noise,
-        "integrator1": lambda env: op_amp(env, "integrator1"),
-        "integrator2": lambda env: op_amp(env, "integrator2"),
+        "integrator1": lambda env: op_amp(env, "integrator1", code),
+        "integrator2": lambda env: op_amp(env, "integrator2", code),
         "oa2_swing": oa2_swing,
     }
     figures = {}

@@ -43,7 +43,7 @@ def parameters_from(measured, fitted, seed):
 def characterise(env, search=None):
     """Trim code, block figures and fitted loop, written to model.params in the run's folder."""
     search = search or trim.search(env)
-    measured = blocks.measure_all(env)
+    measured = blocks.measure_all(env, search.code)
     fitted, dac_start, pulse_cpu = fitted_loop(env, search, measured)
     parameters = parameters_from(measured, fitted, int(os.environ.get("SIGNOFF_SEED") or 1))
     model.write_parameters(parameters, env["dir"] / "model.params")

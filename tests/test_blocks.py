@@ -352,9 +352,9 @@ def test_measure_all_adds_up_cpu(tmp_path, monkeypatch):
                "comparator_noise": 6e-4, "input_noise": 6e-5, "oa2_swing": 0.89}
     for name, value in figures.items():
         monkeypatch.setattr(blocks, name, lambda env, value=value: value)
-    monkeypatch.setattr(blocks, "op_amp", lambda env, stage: {"stage": stage})
-    result = blocks.measure_all(environment(tmp_path))
-    assert result["integrator2"] == {"stage": "integrator2"}
+    monkeypatch.setattr(blocks, "op_amp", lambda env, stage, code: {"stage": stage, "code": code})
+    result = blocks.measure_all(environment(tmp_path), 6)
+    assert result["integrator2"] == {"stage": "integrator2", "code": 6}
     assert result["oa2_swing"] == 0.89
     cpu = result.pop("cpu_s")
     assert set(cpu) == set(result) | {"total"}
@@ -367,3 +367,18 @@ def test_measure_all_passes_a_failure_on(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "dac1_unit_currents", failing)
     with pytest.raises(FAILURES):
         blocks.measure_all(environment(tmp_path))
+
+
+# TRIM CODE OF THE OP-AMP DECKS
+@pytest.mark.parametrize("code, bits", [(0, "0 0 0"), (6, "0 1 1"), (1, "1 0 0")])
+def test_op_amp_deck_sets_the_trim_code(tmp_path, code, bits):
+    text = blocks.op_amp_deck(environment(tmp_path), "integrator1", code)
+    expected = ".param " + " ".join(f"trim_bit{bit}={value}" for bit, value in enumerate(bits.split()))
+    assert expected in text.splitlines()
+
+
+def test_trim_code_needs_its_line():
+    with pytest.raises(deck.SimulationError):
+        blocks.with_trim_code("* no trim here\n", 3)
+    with pytest.raises(ValueError):
+        blocks.with_trim_code(".param trim_bit0=1 trim_bit1=1 trim_bit2=0\n", 8)
