@@ -3,10 +3,10 @@
 * DAC REFERENCE
 * 32 copies of a DAC1 half, 14u/8u, diode-connected on VBD itself and fed with 16 units of
 * current (229 uA at the IDAC pin). VBD's noise moves every cell together and reaches the input
-* scaled by the DAC code, so the reference runs at 16 times a unit's gm: at 2k - 7 = 5 its share
-* of the input noise falls from about 70 to 18 uVrms. XRpin keeps its noise voltage on the pin
-* side, where the current is forced; between the diodes and the gates, 2 kohm gave a quarter of
-* VBD's noise power.
+* scaled by the DAC code, so the reference runs at 16 times a unit's gm: at 2k - 7 = 5 and
+* 85 C its share of the input noise fell from 70 to 21 to 24 uVrms (noise bench). XRpin keeps
+* its noise voltage on the pin side, where the current is forced; between the diodes and the
+* gates, 2 kohm gave a quarter of VBD's noise power.
 XMdref0 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
 XMdref1 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
 XMdref2 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
