@@ -119,7 +119,8 @@ def pulse_deck(env, code):
     # nodeset left every flop high, so the masters start from the state that SEL gives them.
     initial = " ".join(f"v(xretime.xbit{cell}.master)={0 if levels[cell][0] else dvdd:g}" for cell in range(7))
     # Rz's node and the pulsed DAC2 cell's switch currents show how the direct step arrives
-    saved = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", f"v(selq{PULSE_CELL})", "v(xint2.zp)", "v(xint2.zn)"]
+    saved = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", f"v(selq{PULSE_CELL})", "v(xint2.zp)", "v(xint2.zn)",
+             "v(xint2.vgp)", "v(xint2.vgn)"]
     saved += [f"@n.{DAC2_SWITCH.format(cell=PULSE_CELL, side=side)}.nsg13_lv_nmos[ids]" for side in "pn"]
     return f"""* loop filter pulse response
 {loop_filter_header(env)}
@@ -199,22 +200,26 @@ def run(env, code):
         raise deck.SimulationError(f"SELQ{PULSE_CELL} rose {crossing.size} times, once expected")
     rz = (waves["v(out2p)"] - waves["v(xint2.zp)"]) - (waves["v(out2n)"] - waves["v(xint2.zn)"])
     switch = [waves[f"i(@n.{DAC2_SWITCH.format(cell=PULSE_CELL, side=side)}.nsg13_lv_nmos[ids])"] for side in "pn"]
-    direct = direct_step(waves["time"], rz, switch[0] - switch[1])
+    virtual_ground = waves["v(xint2.vgp)"] - waves["v(xint2.vgn)"]
+    direct = direct_step(waves["time"], rz, switch[0] - switch[1], virtual_ground)
     return responses[0], responses[1], float(crossing[0]), cpu, direct
 
 
-def direct_step(time, rz_voltage, dac2_current, period=deck.PERIOD):
+def direct_step(time, rz_voltage, dac2_current, virtual_ground, period=deck.PERIOD):
     """The direct DAC2 step across Rz, as the quantizer samples it and as it settles.
 
-    rz_voltage is the differential voltage across both Rz and dac2_current the pulsed cell's
-    differential switch current. The DAC window runs from the falling edge at
+    rz_voltage is the differential voltage across both Rz, dac2_current the pulsed cell's
+    differential switch current and virtual_ground OA2's differential input, which moves while
+    OA2 settles. The DAC window runs from the falling edge at
     (PULSE_WINDOW + 0.5) T to the next one, and the quantizer samples half a period in.
-    Each figure is the change against the rising edge before the window.
+    Each figure is the change against the rising edge before the window. DAC2 is wired against
+    DAC1, so the direct term counts a fall of the differential Rz voltage as positive.
     """
     before = PULSE_WINDOW * period
     sampled = (PULSE_WINDOW + 1) * period
     settled = (PULSE_WINDOW + 1.5) * period
     rz = waveform.sample(time, rz_voltage, [before, sampled, settled])
+    ground = waveform.sample(time, virtual_ground, [before, sampled])
     late = (PULSE_WINDOW + 1.25) * period
     current = waveform.sample(time, dac2_current, [before, late, settled])
     step = np.mean(current[1:]) - current[0]
@@ -224,7 +229,8 @@ def direct_step(time, rz_voltage, dac2_current, period=deck.PERIOD):
         "dac2_cell_ua": step / 2 * 1e6,
         "rz_sampled_mv": (rz[1] - rz[0]) * 1e3,
         "rz_settled_mv": (rz[2] - rz[0]) * 1e3,
-        "direct_term_sampled": (rz[1] - rz[0]) / (HALF_STEP * DAC_STEP),
+        "vg2_sampled_mv": (ground[1] - ground[0]) * 1e3,
+        "direct_term_sampled": -(rz[1] - rz[0]) / (HALF_STEP * DAC_STEP),
     }
 
 

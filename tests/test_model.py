@@ -216,21 +216,23 @@ def test_overload_level_refuses_broken_sweeps(broken):
 
 # DIRECT STEP
 def test_direct_step_of_a_known_waveform():
-    # Rz reaches 61.25 mV with a 1 ns time constant from the window's start; the cell steps 11.2 uA
+    # Rz falls by 61.25 mV with a 1 ns time constant from the window's start; the cell steps 11.2 uA
     period = 12.5e-9
     time = np.linspace(0, 6 * period, 6001)
     start = (loop.PULSE_WINDOW + 0.5) * period
     on = time >= start
-    rz = np.where(on, 61.25e-3 * (1 - np.exp(-(time - start) / 1e-9)), 0.0)
+    rz = np.where(on, -61.25e-3 * (1 - np.exp(-(time - start) / 1e-9)), 0.0)
     current = np.where(on, 11.2e-6, 0.0)
-    direct = loop.direct_step(time, rz, current, period)
+    ground = np.where(on, 2e-3, 0.0)
+    direct = loop.direct_step(time, rz, current, ground, period)
     assert direct["dac2_cell_ua"] == pytest.approx(5.6, rel=1e-6)
-    assert direct["rz_settled_mv"] == pytest.approx(61.25, rel=1e-3)
-    assert direct["rz_sampled_mv"] == pytest.approx(61.25 * (1 - np.exp(-6.25)), rel=1e-3)
+    assert direct["vg2_sampled_mv"] == pytest.approx(2.0)
+    assert direct["rz_settled_mv"] == pytest.approx(-61.25, rel=1e-3)
+    assert direct["rz_sampled_mv"] == pytest.approx(-61.25 * (1 - np.exp(-6.25)), rel=1e-3)
     assert direct["direct_term_sampled"] == pytest.approx(0.875 * (1 - np.exp(-6.25)), rel=1e-3)
 
 
 def test_direct_step_refuses_a_dead_cell():
     time = np.linspace(0, 75e-9, 101)
     with pytest.raises(deck.SimulationError):
-        loop.direct_step(time, np.zeros(101), np.zeros(101))
+        loop.direct_step(time, np.zeros(101), np.zeros(101), np.zeros(101))
