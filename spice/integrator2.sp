@@ -15,10 +15,12 @@ XRzp OUTP zp AVSS rppd w=1u l=21.14u b=0
 XRzn OUTN zn AVSS rppd w=1u l=21.14u b=0
 
 * Rz BYPASS
-* 0.2 pF across Rz cancels the pole that Rz makes with the virtual-ground capacitance,
-* which alone left OA2 near 30 degrees of margin. It smooths the direct DAC2 term over 1.1 ns.
-XCzp OUTP zp cap_cmim w=11.49u l=11.49u
-XCzn OUTN zn cap_cmim w=11.49u l=11.49u
+* 0.125 pF across Rz cancels the pole that Rz makes with the virtual-ground capacitance, which
+* alone left OA2 near 30 degrees of margin. It also delays the direct DAC2 step by Rz Cz, and at
+* 0.2 pF that delay lifted the NTF peak of the slow corner's loop to 17.3 dB; 0.1 pF left OA2
+* at 48 degrees at ff_cold.
+XCzp OUTP zp cap_cmim w=9.13u l=9.13u
+XCzn OUTN zn cap_cmim w=9.13u l=9.13u
 
 * INTEGRATING CAPACITORS
 * C2 of 1.5 pF at code 3

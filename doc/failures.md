@@ -343,3 +343,21 @@ stage is faster too, OA1's ugb at ss_hot fell only from 318 to 307 MHz, and the 
 ff_cold, code 7, is 61 deg (extracted). The sense bypass grew from 150 to 290 fF, which moves the
 sense network's pole and zero further below the common-mode crossover. With the other changes the
 common-mode margin at ss_hot rose from 48 to 58 deg.
+
+## Noise-transfer peak of the slow corner's loop
+With the op-amp retuned and DAC2 at its ratio, the loop fitted to the transistor pulse response
+peaked at 17.3 dB out of band at ss_hot and 13.9 dB at ss_cold, against the 13 dB row
+(`loop_response` at the four corners, trim codes 0, 0, 3 and 6). The pulse deck's probes showed
+the cause. The direct DAC2 step across Rz reaches only 69 of its 90 mV by the sampling edge at
+ss_hot, because Rz Cz (about 1.3 ns there) and OA2's settling both delay it, and OA2's virtual
+ground first moves against the step. The first path's earliest coefficient fell from its
+designed 0.46 to 0.06. Three changes were tried on copies at tt and ss_hot:
+- Rz 15 % longer: 19.5 dB at ss_hot. A larger Rz also lengthens Rz Cz and adds to the first
+  path through R2.
+- Rz 30 % longer: 24.9 dB.
+- Cz at 0.1 pF: 10.5 dB at ss_hot and 9.3 dB at tt, but OA2's margin fell to 48.1 deg at ff_cold
+  against the 50 deg project row. 0.14 pF gave 12.85 dB at ss_hot.
+
+Cz is now 0.125 pF. The peak is 8.3 to 11.9 dB at the four corners and OA2's margin at least
+51.6 deg (`signoff sim` of loop_response and int2_loop at the four corners, on a copy with this
+change, before the comparator was merged).
