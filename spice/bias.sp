@@ -1,44 +1,45 @@
 .subckt bias IBIAS IDAC VBD IB1 IB2 AVDD AVSS
 
 * DAC REFERENCE
-* 32 copies of a DAC1 half, 14u/8u, diode-connected on VBD itself and fed with 16 units of
-* current (229 uA at the IDAC pin). VBD's noise moves every cell together and reaches the input
+* 32 diodes of DAC1's half at 13.6u/8u on VBD itself, fed with 16 units of current (229 uA at
+* the IDAC pin). At 14u the cells, whose tails sit lower than VBD, carried 2.8 % less than the
+* input's unit at tt (input gain of the fitted loop 1.028). VBD's noise moves every cell together and reaches the input
 * scaled by the DAC code, so the reference runs at 16 times a unit's gm: at 2k - 7 = 5 and
 * 85 C its share of the input noise fell from 70 to 21 to 24 uVrms (noise bench). XRpin keeps
 * its noise voltage on the pin side, where the current is forced; between the diodes and the
 * gates, 2 kohm gave a quarter of VBD's noise power.
-XMdref0 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref1 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref2 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref3 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref4 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref5 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref6 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref7 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref8 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref9 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref10 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref11 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref12 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref13 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref14 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref15 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref16 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref17 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref18 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref19 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref20 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref21 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref22 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref23 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref24 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref25 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref26 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref27 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref28 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref29 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref30 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
-XMdref31 VBD VBD AVSS AVSS sg13_lv_nmos w=14u l=8u ad=4.06p as=4.06p pd=28.58u ps=28.58u
+XMdref0 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref1 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref2 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref3 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref4 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref5 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref6 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref7 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref8 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref9 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref10 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref11 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref12 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref13 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref14 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref15 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref16 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref17 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref18 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref19 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref20 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref21 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref22 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref23 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref24 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref25 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref26 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref27 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref28 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref29 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref30 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
+XMdref31 VBD VBD AVSS AVSS sg13_lv_nmos w=13.6u l=8u ad=3.944p as=3.944p pd=27.78u ps=27.78u
 XRpin IDAC VBD AVSS rppd w=2u l=1u b=0
 
 * OP-AMP REFERENCES
