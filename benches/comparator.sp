@@ -44,8 +44,10 @@ Voffset offset 0 pwl(
 Espan span_sense 0 vrefp vrefn 1
 Rspan span_sense span 1k
 Cspan span 0 10n
-Binp inp_source 0 v = 0.6 + (v(step)*v(span)/4 + v(offset))/2
-Binn inn_source 0 v = 0.6 - (v(step)*v(span)/4 + v(offset))/2
+Binp inp_drive 0 v = 0.6 + (v(step)*v(span)/4 + v(offset))/2
+Binn inn_drive 0 v = 0.6 - (v(step)*v(span)/4 + v(offset))/2
+Vprobe_p inp_drive inp_source dc 0 ac 0.5
+Vprobe_n inn_drive inn_source dc 0 ac 0.5 180
 Rinp inp_source inp 200
 Rinn inn_source inn 200
 
@@ -73,6 +75,8 @@ Clogic6 therm6 0 10f
 .control
 set num_threads=1
 save v(clk) v(clkc) v(clkr) v(dvdd) v(span) i(vavdd) i(vdvdd) i(vdvdd_clock) i(vrefp) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
++ v(inp) v(inn) i(vprobe_p) i(vprobe_n)
++ v(xquantizer.xcomparator_0.second_plus) v(xquantizer.xcomparator_0.second_minus) v(xquantizer.xcomparator_1.second_plus) v(xquantizer.xcomparator_1.second_minus) v(xquantizer.xcomparator_2.second_plus) v(xquantizer.xcomparator_2.second_minus) v(xquantizer.xcomparator_3.second_plus) v(xquantizer.xcomparator_3.second_minus) v(xquantizer.xcomparator_4.second_plus) v(xquantizer.xcomparator_4.second_minus) v(xquantizer.xcomparator_5.second_plus) v(xquantizer.xcomparator_5.second_minus) v(xquantizer.xcomparator_6.second_plus) v(xquantizer.xcomparator_6.second_minus)
 tran 20p 361.05n
 let half = v(dvdd)[0]/2
 
@@ -179,6 +183,44 @@ let dvdd_ua = -1e6*dvdd_a
 let clock_ua = -1e6*clock_a
 let ladder_ua = -1e6*ladder_a
 print avdd_ua dvdd_ua clock_ua ladder_ua
+
+* GAIN AHEAD OF THE LATCH
+* Small-signal gain from the quantizer input to each latch input, at an operating point
+* with the input on that comparator's threshold and the latches in reset (CLK low).
+set lowest_gain = 1e9
+set lowest_cm = 1e9
+set highest_cm = 0
+foreach k 0 1 2 3 4 5 6
+  set plus = xquantizer.xcomparator_{$k}.second_plus
+  set minus = xquantizer.xcomparator_{$k}.second_minus
+  setplot tran1
+  let threshold = ($k - 3)*ladder_span/4
+  alter voffset dc = $&threshold
+  op
+  let latch_cm = (v($plus) + v($minus))/2
+  let lowest = min($lowest_cm, latch_cm)
+  let highest = max($highest_cm, latch_cm)
+  set lowest_cm = "$&lowest"
+  set highest_cm = "$&highest"
+  ac lin 1 1k 1k
+  let gain_$k = mag(v($plus) - v($minus))/mag(v(inp) - v(inn))
+  print gain_$k
+  let lowest = min($lowest_gain, gain_$k)
+  set lowest_gain = "$&lowest"
+end
+let gain_before_latch = $lowest_gain
+let latch_cm_min_v = $lowest_cm
+let latch_cm_max_v = $highest_cm
+print gain_before_latch latch_cm_min_v latch_cm_max_v
+
+* INPUT LOAD
+* Each side's capacitance at 10 MHz with the input driven differentially about zero
+alter voffset dc = 0
+ac lin 1 10meg 10meg
+let input_p_ff = 1e15*imag(i(vprobe_p)/v(inp))/(2*pi*10e6)
+let input_n_ff = 1e15*imag(i(vprobe_n)/v(inn))/(2*pi*10e6)
+let quantizer_input_ff = max(input_p_ff, input_n_ff)
+print input_p_ff input_n_ff quantizer_input_ff
 .endc
 
 .end

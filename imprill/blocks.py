@@ -125,22 +125,89 @@ def dac1_unit_currents(env):
 
 
 # COMPARATOR OFFSETS
-def offsets(waves):
-    """Offsets of the seven comparators from the comparator_offset sweep.
+SEARCH_DECISIONS = 11           # rising edges of the offset bench's search
+INPUT_LEAD = 0.3e-9             # input read this long before each CLKC edge
+DECISION_DELAY = 3.0e-9         # output read this long after it, before the search moves
+SEARCH_RESOLUTION = 1e-3        # widest bracket accepted, V
 
-    The thresholds come from the reference pins, so ladder mismatch counts as offset.
+
+def rising_edges(time, wave, level):
+    """Times at which wave rises through level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size or not np.all(np.diff(time) >= 0):
+        raise mismatch.MismatchError("a waveform needs rising time and as many values")
+    above = wave > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def threshold(tested, decisions, resolution=SEARCH_RESOLUTION):
+    """Threshold bracketed by the inputs a comparator was tested at and its decisions.
+
+    A decision is true where the output went high, so the input lay above the threshold.
+    The threshold is the middle of the narrowest bracket. Decisions that contradict each
+    other, a threshold outside the tested range or a bracket wider than resolution raise.
     """
-    names = ["input", "span"] + [f"gain_{k}" for k in range(CELLS)]
+    tested = np.asarray(tested, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if tested.ndim != 1 or tested.size < 2 or tested.size != decisions.size or not np.all(np.isfinite(tested)):
+        raise mismatch.MismatchError("tested inputs and decisions must be two finite sequences of one length")
+    if decisions.all() or not decisions.any():
+        raise mismatch.MismatchError("every decision is the same, so the threshold lies outside the search")
+    lower = tested[~decisions].max()
+    upper = tested[decisions].min()
+    if lower >= upper:
+        raise mismatch.MismatchError(f"decisions contradict each other between {upper * 1e3:.3f} mV "
+                                     f"and {lower * 1e3:.3f} mV")
+    if upper - lower > resolution:
+        raise mismatch.MismatchError(f"the search ended with a bracket of {(upper - lower) * 1e3:.3f} mV")
+    return float((lower + upper) / 2)
+
+
+_VOLTAGE = re.compile(r"^v\((\w+)\)$")
+
+
+def clocked_offsets(waves):
+    """Offsets of the seven comparators from the comparator_offset search, in comparator order.
+
+    acc_k is comparator k's input against its nominal threshold, (k - 3)/4 of the span
+    between the reference pins, so ladder mismatch counts as offset, and so does the latch.
+    """
+    waves = {_VOLTAGE.sub(r"\1", name): wave for name, wave in waves.items()}
+    names = ["time", "clock", "supply"] + [f"acc_{k}" for k in range(CELLS)] + [f"therm{k}" for k in range(CELLS)]
     missing = [name for name in names if name not in waves]
     if missing:
-        raise mismatch.MismatchError("sweep lacks " + ", ".join(missing))
-    span = float(np.mean(waves["span"]))
-    return [mismatch.crossing(waves["input"], waves[f"gain_{k}"]) - (k - 3) * span / 4 for k in range(CELLS)]
+        raise mismatch.MismatchError("record lacks " + ", ".join(missing))
+    time = waves["time"]
+    supply = float(np.mean(waves["supply"]))
+    if not supply > 0:
+        raise mismatch.MismatchError(f"supply of {supply:g} V")
+    edges = rising_edges(time, waves["clock"], supply / 2)
+    edges = edges[edges + DECISION_DELAY <= time[-1]]
+    if edges.size < SEARCH_DECISIONS or edges[0] - INPUT_LEAD < time[0]:
+        raise mismatch.MismatchError(f"record holds {edges.size} clock edges, the search needs {SEARCH_DECISIONS}")
+    edges = edges[:SEARCH_DECISIONS]
+
+    offsets = []
+    for k in range(CELLS):
+        tested = np.interp(edges - INPUT_LEAD, time, waves[f"acc_{k}"])
+        levels = np.interp(edges + DECISION_DELAY, time, waves[f"therm{k}"])
+        undecided = np.flatnonzero(np.abs(levels / supply - 0.5) < 0.3)
+        if undecided.size:
+            raise mismatch.MismatchError(f"comparator {k} is still undecided {DECISION_DELAY * 1e9:g} ns "
+                                         f"after edge {undecided[0]}")
+        try:
+            offsets.append(threshold(tested, levels > supply / 2))
+        except mismatch.MismatchError as error:
+            raise mismatch.MismatchError(f"comparator {k}: {error}") from error
+    return offsets
 
 
 def comparator_offsets(env):
     run(env, "comparator_offset", bench_deck(env, "comparator_offset"))
-    return offsets(rawfile.read_raw(Path(env["dir"]) / "comparator_offset.raw"))
+    return clocked_offsets(rawfile.read_raw(Path(env["dir"]) / "comparator_offset.raw"))
 
 
 # COMPARATOR NOISE

@@ -11,32 +11,43 @@ Xsig_n first_plus INN src_sig_n AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd
 Xref_p first_plus REFP src_ref_p AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
 Xref_n first_minus REFN src_ref_n AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
 
-* source resistors, 6 kohm, about 25 uA each
-Xdeg_sig_p src_sig_p AVSS AVSS rppd w=1u l=22.6u b=0
-Xdeg_sig_n src_sig_n AVSS AVSS rppd w=1u l=22.6u b=0
-Xdeg_ref_p src_ref_p AVSS AVSS rppd w=1u l=22.6u b=0
-Xdeg_ref_n src_ref_n AVSS AVSS rppd w=1u l=22.6u b=0
+* source resistors, 3 kohm
+Xdeg_sig_p src_sig_p AVSS AVSS rppd w=1u l=11.3u b=0
+Xdeg_sig_n src_sig_n AVSS AVSS rppd w=1u l=11.3u b=0
+Xdeg_ref_p src_ref_p AVSS AVSS rppd w=1u l=11.3u b=0
+Xdeg_ref_n src_ref_n AVSS AVSS rppd w=1u l=11.3u b=0
 
 * Resistor loads keep this stage near unity gain, but their mismatch reaches the
 * input at only I/gm. A PMOS load would add its own Vt mismatch several times over.
-* 9.9 kohm for a 0.6 V to 0.75 V common mode, wide for matching
-Xload_minus AVDD first_minus AVSS rppd w=2u l=75.8u b=0
-Xload_plus AVDD first_plus AVSS rppd w=2u l=75.8u b=0
+* 5.5 kohm for a 0.55 V to 0.7 V common mode, wide for matching. The low load
+* resistance lets this stage recover from a full-scale step within half a period.
+Xload_minus AVDD first_minus AVSS rppd w=2u l=42u b=0
+Xload_plus AVDD first_plus AVSS rppd w=2u l=42u b=0
 
 * SECOND STAGE
-* Gain of about three ahead of the latch. It divides the latch offset and keeps
-* the kickback off the first stage. The tail current follows the first-stage
-* common mode, which holds the latch input between 0.75 V and 0.8 V at every corner.
-Xpair_plus second_minus first_plus tail_second AVSS sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u   ; area for offset
-Xpair_minus second_plus first_minus tail_second AVSS sg13_lv_nmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-Xtail_second tail_second AVSS AVSS rppd w=1u l=19.8u b=0   ; 5.2 kohm
-Xload_second_minus AVDD second_minus AVSS rppd w=1u l=61u b=0   ; 16 kohm
-Xload_second_plus AVDD second_plus AVSS rppd w=1u l=61u b=0
+* The first stage is held near unity gain by its degeneration, so two resistor-loaded
+* pairs follow it and bring the gain ahead of the latch above 5 at every corner. Each
+* tail resistor makes its stage's current follow the common mode of the stage before.
+Xpair_plus mid_minus first_plus tail_second AVSS sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u   ; area for offset
+Xpair_minus mid_plus first_minus tail_second AVSS sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xtail_second tail_second AVSS AVSS rppd w=1u l=10u b=0   ; 2.7 kohm
+Xload_second_minus AVDD mid_minus AVSS rppd w=1u l=32u b=0   ; 8.4 kohm
+Xload_second_plus AVDD mid_plus AVSS rppd w=1u l=32u b=0
+
+* THIRD STAGE
+* Its offset reaches the input divided by the gain of about 2 ahead of it, so it is
+* kept short to load the second stage lightly. It sets the latch input between 0.76 V
+* and 0.97 V over the corners.
+Xpair_third_plus second_minus mid_plus tail_third AVSS sg13_lv_nmos w=10u l=0.5u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xpair_third_minus second_plus mid_minus tail_third AVSS sg13_lv_nmos w=10u l=0.5u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xtail_third tail_third AVSS AVSS rppd w=1u l=20u b=0   ; 5.3 kohm
+Xload_third_minus AVDD second_minus AVSS rppd w=1u l=32u b=0   ; 8.4 kohm
+Xload_third_plus AVDD second_plus AVSS rppd w=1u l=32u b=0
 
 * LATCH
 * Reset high while CLK is low, regenerates on the rising edge.
 Xtail latch_tail CLK DVSS DVSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   ; kept small, it loads CLKC
-Xin_plus drain_set second_plus latch_tail DVSS sg13_lv_nmos w=6u l=0.2u ad=1.74p as=1.74p pd=12.58u ps=12.58u   ; L=0.2u for Vt, larger loads the second stage
+Xin_plus drain_set second_plus latch_tail DVSS sg13_lv_nmos w=6u l=0.2u ad=1.74p as=1.74p pd=12.58u ps=12.58u   ; L=0.2u for Vt, larger loads the third stage
 Xin_minus drain_reset second_minus latch_tail DVSS sg13_lv_nmos w=6u l=0.2u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 * regeneration, minimum length for speed

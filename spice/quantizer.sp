@@ -1,18 +1,25 @@
 .include comparator.sp
 
+.subckt quantizer_ladder VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 AVSS
+
+* Eight 1 kohm segments, 35 uA from 0.74 V to 0.46 V, taps 35 mV apart.
+* Identical wide segments so that the taps divide the span exactly.
+Xladder_0 VREFP TAP7 AVSS rppd w=2u l=7.42u b=0
+Xladder_1 TAP7 TAP6 AVSS rppd w=2u l=7.42u b=0
+Xladder_2 TAP6 TAP5 AVSS rppd w=2u l=7.42u b=0
+Xladder_3 TAP5 TAP4 AVSS rppd w=2u l=7.42u b=0
+Xladder_4 TAP4 TAP3 AVSS rppd w=2u l=7.42u b=0
+Xladder_5 TAP3 TAP2 AVSS rppd w=2u l=7.42u b=0
+Xladder_6 TAP2 TAP1 AVSS rppd w=2u l=7.42u b=0
+Xladder_7 TAP1 VREFN AVSS rppd w=2u l=7.42u b=0
+
+.ends
+
 .subckt quantizer INP INN VREFP VREFN CLK THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 AVDD AVSS DVDD DVSS
 
 * LADDER
-* Eight 1 kohm segments, 35 uA from 0.74 V to 0.46 V, taps 35 mV apart.
-* Identical wide segments so that the taps divide the span exactly.
-Xladder_0 VREFP tap7 AVSS rppd w=2u l=7.42u b=0
-Xladder_1 tap7 tap6 AVSS rppd w=2u l=7.42u b=0
-Xladder_2 tap6 tap5 AVSS rppd w=2u l=7.42u b=0
-Xladder_3 tap5 tap4 AVSS rppd w=2u l=7.42u b=0
-Xladder_4 tap4 tap3 AVSS rppd w=2u l=7.42u b=0
-Xladder_5 tap3 tap2 AVSS rppd w=2u l=7.42u b=0
-Xladder_6 tap2 tap1 AVSS rppd w=2u l=7.42u b=0
-Xladder_7 tap1 VREFN AVSS rppd w=2u l=7.42u b=0
+* The offset bench places the same ladder under seven separately driven comparators.
+Xladder VREFP VREFN tap1 tap2 tap3 tap4 tap5 tap6 tap7 AVSS quantizer_ladder
 
 * COMPARATORS
 * THERMk trips at (k - 3) x 70 mV differential, with both references of every

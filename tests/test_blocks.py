@@ -99,28 +99,94 @@ def test_dac1_missing_or_wrong_selection_fails():
 
 
 # COMPARATOR OFFSETS
-def offset_sweep(offsets, span=0.28):
-    swept = np.linspace(-0.26, 0.26, 1041)
-    waves = {"input": swept, "span": np.full(swept.size, span)}
+PERIOD = 12.5e-9
+
+
+def search_record(offsets, supply=1.2, first=5.1e-9, invert=False):
+    """A record of the offset bench's search over comparators with the given offsets."""
+    edges = first + PERIOD * np.arange(blocks.SEARCH_DECISIONS)
+    time = np.arange(0.0, edges[-1] + 4e-9, 0.02e-9)
+    phase = (time - first) % PERIOD
+    waves = {"time": time, "v(clock)": np.where((time >= first) & (phase < PERIOD / 2), supply, 0.0),
+             "v(supply)": np.full(time.size, supply)}
     for k, offset in enumerate(offsets):
-        waves[f"gain_{k}"] = 3 * np.tanh(5 * (swept - (k - 3) * span / 4 - offset))
+        acc = np.zeros(time.size)
+        level = np.zeros(time.size)
+        tested = 0.0
+        for n, edge in enumerate(edges):
+            above = tested > offset
+            level[time >= edge + 1e-9] = supply * (above != invert)
+            tested += -0.0256 / 2 ** n if above else 0.0256 / 2 ** n
+            acc[time >= edge + 4.5e-9] = tested
+        waves[f"v(acc_{k})"] = acc
+        waves[f"v(therm{k})"] = level
     return waves
 
 
-def test_offsets_known_answer():
+def test_threshold_known_answer_in_either_order():
+    tested = np.array([0.0, 0.0128, 0.0064, 0.0032, 0.0048, 0.0056, 0.0060, 0.0062])
+    decisions = tested > 0.0061
+    assert blocks.threshold(tested, decisions) == pytest.approx(0.0061, abs=1e-12)
+    assert blocks.threshold(tested[::-1], decisions[::-1]) == pytest.approx(0.0061, abs=1e-12)
+    assert blocks.threshold(-tested, ~decisions) == pytest.approx(-0.0061, abs=1e-12)
+
+
+@pytest.mark.parametrize("tested, decisions", [
+    ([0.0, 0.01, 0.005], [True, True, True]),           # threshold below the search
+    ([0.0, 0.01, 0.005], [False, False, False]),        # and above it
+    ([0.0, 0.01, 0.005], [False, True, True]),          # bracket of 5 mV
+    ([0.0, 0.0005, 0.0004], [True, False, False]),      # a high decision below a low one
+    ([0.0, 0.0005], [True]),
+    ([0.0, float("nan")], [False, True]),
+    ([0.0], [False]),
+])
+def test_threshold_bad_search_fails(tested, decisions):
+    with pytest.raises(mismatch.MismatchError):
+        blocks.threshold(tested, decisions)
+
+
+def test_rising_edges_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    wave = np.array([0.0, 1.2, 1.2, 0.0, 0.3, 0.9])
+    assert blocks.rising_edges(time, wave, 0.6) == pytest.approx([0.5, 4.5])
+
+
+def test_clocked_offsets_known_answer():
     expected = [0.004, -0.012, 0.0, 0.0071, -0.0003, 0.015, -0.009]
-    assert blocks.offsets(offset_sweep(expected)) == pytest.approx(expected, abs=1e-6)
+    assert blocks.clocked_offsets(search_record(expected)) == pytest.approx(expected, abs=3e-5)
 
 
-def test_offsets_missing_or_never_crossing_fails():
-    waves = offset_sweep([0.0] * 7)
-    del waves["gain_6"]
-    with pytest.raises(mismatch.MismatchError):
-        blocks.offsets(waves)
-    waves = offset_sweep([0.0] * 7)
-    waves["gain_0"] = np.ones_like(waves["input"])
-    with pytest.raises(mismatch.MismatchError):
-        blocks.offsets(waves)
+def test_clocked_offsets_bare_names():
+    waves = {name.removeprefix("v(").removesuffix(")"): wave
+             for name, wave in search_record([0.002] * 7).items()}
+    assert blocks.clocked_offsets(waves) == pytest.approx([0.002] * 7, abs=3e-5)
+
+
+def test_clocked_offsets_with_swapped_outputs_fail():
+    with pytest.raises(mismatch.MismatchError, match="contradict"):
+        blocks.clocked_offsets(search_record([0.004] * 7, invert=True))
+
+
+def test_clocked_offsets_beyond_the_search_fail():
+    with pytest.raises(mismatch.MismatchError, match="comparator 2"):
+        blocks.clocked_offsets(search_record([0.0, 0.0, 0.06, 0.0, 0.0, 0.0, 0.0]))
+
+
+def test_clocked_offsets_missing_short_or_undecided_fail():
+    waves = search_record([0.0] * 7)
+    del waves["v(therm6)"]
+    with pytest.raises(mismatch.MismatchError, match="therm6"):
+        blocks.clocked_offsets(waves)
+
+    waves = search_record([0.0] * 7)
+    cut = waves["time"] < waves["time"][-1] - PERIOD
+    with pytest.raises(mismatch.MismatchError, match="clock edges"):
+        blocks.clocked_offsets({name: wave[cut] for name, wave in waves.items()})
+
+    waves = search_record([0.0] * 7)
+    waves["v(therm4)"] = np.full(waves["time"].size, 0.6)
+    with pytest.raises(mismatch.MismatchError, match="undecided"):
+        blocks.clocked_offsets(waves)
 
 
 # COMPARATOR NOISE
@@ -252,7 +318,7 @@ def test_bench_deck_takes_the_header_and_absolute_includes(tmp_path):
     assert f".include {env['netlist']}" in lines
     assert f".include {deck.SPICE / 'quantizer.sp'}" in lines
     assert "$ROOT" not in text
-    assert "dc vdiff -0.26 0.26 0.5m" in lines
+    assert "tran 20p 134n" in lines
 
 
 def test_bench_deck_with_its_own_control(tmp_path):
