@@ -11,35 +11,35 @@ Xsig_n first_plus INN src_sig_n AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd
 Xref_p first_plus REFP src_ref_p AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
 Xref_n first_minus REFN src_ref_n AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
 
-* source resistors, 3 kohm
-Xdeg_sig_p src_sig_p AVSS AVSS rppd w=1u l=11.3u b=0
-Xdeg_sig_n src_sig_n AVSS AVSS rppd w=1u l=11.3u b=0
-Xdeg_ref_p src_ref_p AVSS AVSS rppd w=1u l=11.3u b=0
-Xdeg_ref_n src_ref_n AVSS AVSS rppd w=1u l=11.3u b=0
+* source resistors, 1.5 kohm, wide for matching
+Xdeg_sig_p src_sig_p AVSS AVSS rppd w=4u l=22.6u b=0
+Xdeg_sig_n src_sig_n AVSS AVSS rppd w=4u l=22.6u b=0
+Xdeg_ref_p src_ref_p AVSS AVSS rppd w=4u l=22.6u b=0
+Xdeg_ref_n src_ref_n AVSS AVSS rppd w=4u l=22.6u b=0
 
 * Resistor loads keep this stage near unity gain, but their mismatch reaches the
 * input at only I/gm. A PMOS load would add its own Vt mismatch several times over.
-* 5.5 kohm for a 0.55 V to 0.7 V common mode, wide for matching. The low load
+* 3.5 kohm for a 0.59 V to 0.69 V common mode, wide for matching. The low load
 * resistance lets this stage recover from a full-scale step within half a period.
-Xload_minus AVDD first_minus AVSS rppd w=2u l=42u b=0
-Xload_plus AVDD first_plus AVSS rppd w=2u l=42u b=0
+Xload_minus AVDD first_minus AVSS rppd w=6u l=80u b=0
+Xload_plus AVDD first_plus AVSS rppd w=6u l=80u b=0
 
 * SECOND STAGE
 * The first stage is held near unity gain by its degeneration, so two resistor-loaded
 * pairs follow it and bring the gain ahead of the latch above 5 at every corner. Each
 * tail resistor makes its stage's current follow the common mode of the stage before.
-Xpair_plus mid_minus first_plus tail_second AVSS sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u   ; area for offset
-Xpair_minus mid_plus first_minus tail_second AVSS sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xpair_plus mid_minus first_plus tail_second AVSS sg13_lv_nmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u   ; area for offset
+Xpair_minus mid_plus first_minus tail_second AVSS sg13_lv_nmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 Xtail_second tail_second AVSS AVSS rppd w=1u l=10u b=0   ; 2.7 kohm
-Xload_second_minus AVDD mid_minus AVSS rppd w=1u l=32u b=0   ; 8.4 kohm
-Xload_second_plus AVDD mid_plus AVSS rppd w=1u l=32u b=0
+Xload_second_minus AVDD mid_minus AVSS rppd w=2u l=64u b=0   ; 8.4 kohm
+Xload_second_plus AVDD mid_plus AVSS rppd w=2u l=64u b=0
 
 * THIRD STAGE
-* Its offset reaches the input divided by the gain of about 2 ahead of it, so it is
+* Its offset reaches the input divided by the gain of about 2.5 ahead of it, so it is
 * kept short to load the second stage lightly. It sets the latch input between 0.76 V
 * and 0.97 V over the corners.
-Xpair_third_plus second_minus mid_plus tail_third AVSS sg13_lv_nmos w=10u l=0.5u ad=2.9p as=2.9p pd=20.58u ps=20.58u
-Xpair_third_minus second_plus mid_minus tail_third AVSS sg13_lv_nmos w=10u l=0.5u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xpair_third_plus second_minus mid_plus tail_third AVSS sg13_lv_nmos w=10u l=0.7u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xpair_third_minus second_plus mid_minus tail_third AVSS sg13_lv_nmos w=10u l=0.7u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 Xtail_third tail_third AVSS AVSS rppd w=1u l=20u b=0   ; 5.3 kohm
 Xload_third_minus AVDD second_minus AVSS rppd w=1u l=32u b=0   ; 8.4 kohm
 Xload_third_plus AVDD second_plus AVSS rppd w=1u l=32u b=0
