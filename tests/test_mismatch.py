@@ -151,30 +151,45 @@ def test_unit_currents_bad_input(differences):
 
 
 # COMPARATOR POST SCRIPT
-def comparator_sweep(offsets, span=0.28):
-    x = np.linspace(-0.26, 0.26, 1041)
-    columns = {"input": x, "span": np.full_like(x, span)}
+def comparator_search(offsets, span=0.28, supply=1.08, period=12.5e-9, first=5.1e-9):
+    """The offset bench's record: clock, and each comparator's search voltage and output."""
+    edges = first + period * np.arange(11)
+    time = np.arange(0.0, edges[-1] + 4e-9, 0.02e-9)
+    phase = (time - first) % period
+    columns = {"time": time, "v(clock)": np.where((time >= first) & (phase < period / 2), supply, 0.0),
+               "v(supply)": np.full(time.size, supply), "v(span_v)": np.full(time.size, span)}
     for k, offset in enumerate(offsets):
-        columns[f"gain_{k}"] = 3.2 * np.tanh((x - (k - 3) * span / 4 - offset) / 0.1)
+        acc = np.zeros(time.size)
+        level = np.zeros(time.size)
+        tested = 0.0
+        for n, edge in enumerate(edges):
+            above = tested > offset
+            level[time >= edge + 0.9e-9] = supply * above
+            tested += (-1 if above else 1) * 0.0256 / 2 ** n
+            acc[time >= edge + 4.6e-9] = tested
+        columns[f"v(acc_{k})"] = acc
+        columns[f"v(therm{k})"] = level
     return columns
 
 
 def test_comparator_offsets_known(tmp_path):
     offsets = [0.001, -0.004, 0.0, 0.0125, -0.002, 0.003, -0.0095]
-    write_raw(tmp_path / "comparator_offset.raw", comparator_sweep(offsets))
+    write_raw(tmp_path / "comparator_offset.raw", comparator_search(offsets))
     result = run_post("comparator_offsets.py", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     for k, offset in enumerate(offsets):
-        assert printed[f"offset_{k}_mv"] == pytest.approx(offset * 1e3, abs=2e-3)
-    assert printed["offset_mv"] == pytest.approx(12.5, abs=2e-3)
+        assert printed[f"offset_{k}_mv"] == pytest.approx(offset * 1e3, abs=0.03)
+    assert printed["offset_mv"] == pytest.approx(12.5, abs=0.03)
     assert printed["ladder_span_mv"] == pytest.approx(280.0)
 
 
-def test_comparator_offsets_negative_worst(tmp_path):
-    write_raw(tmp_path / "comparator_offset.raw", comparator_sweep([0, 0, 0.006, 0, -0.011, 0, 0]))
+@pytest.mark.parametrize("offsets", [[0, 0, 0.006, 0, -0.011, 0, 0], [0, 0, -0.011, 0, 0.006, 0, 0],
+                                     [0, 0, 0.011, 0, -0.006, 0, 0], [0, 0, -0.006, 0, 0.011, 0, 0]])
+def test_comparator_offsets_worst_in_either_order(tmp_path, offsets):
+    write_raw(tmp_path / "comparator_offset.raw", comparator_search(offsets))
     printed = figures(run_post("comparator_offsets.py", tmp_path).stdout)
-    assert printed["offset_mv"] == pytest.approx(11.0, abs=2e-3)
+    assert printed["offset_mv"] == pytest.approx(11.0, abs=0.03)
 
 
 def test_comparator_offsets_missing_data(tmp_path):
@@ -182,16 +197,23 @@ def test_comparator_offsets_missing_data(tmp_path):
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
 
-    columns = comparator_sweep([0] * 7)
-    del columns["gain_5"]
+    columns = comparator_search([0] * 7)
+    del columns["v(therm5)"]
     write_raw(tmp_path / "comparator_offset.raw", columns)
     result = run_post("comparator_offsets.py", tmp_path)
     assert result.returncode != 0
-    assert "gain_5" in result.stderr
+    assert "therm5" in result.stderr
+
+    columns = comparator_search([0] * 7)
+    del columns["v(span_v)"]
+    write_raw(tmp_path / "comparator_offset.raw", columns)
+    result = run_post("comparator_offsets.py", tmp_path)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
 
 
-def test_comparator_offsets_beyond_the_sweep(tmp_path):
-    write_raw(tmp_path / "comparator_offset.raw", comparator_sweep([0, 0, 0, 0, 0, 0, 0.08]))
+def test_comparator_offsets_beyond_the_search(tmp_path):
+    write_raw(tmp_path / "comparator_offset.raw", comparator_search([0, 0, 0, 0, 0, 0, 0.08]))
     result = run_post("comparator_offsets.py", tmp_path)
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
