@@ -4,8 +4,8 @@
 * Each input device has its own rppd source resistor rather than a shared tail,
 * so no pair can steer off and each keeps its gm at +/-0.35 V differential.
 * The signal pair and the reference pair pull on opposite outputs.
-* L=1u for a low Vt at 0.6 V common mode. At W=8u the quantizer input is about 275 fF
-* on each side.
+* L=1u for a low Vt at 0.6 V common mode. At W=8u and about 50 uA a device, the quantizer
+* input is 335 to 354 fF on each side at 10 MHz (comparator bench, every corner).
 Xsig_p first_minus INP src_sig_p AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
 Xsig_n first_plus INN src_sig_n AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
 Xref_p first_plus REFP src_ref_p AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
@@ -35,9 +35,9 @@ Xload_second_minus AVDD mid_minus AVSS rppd w=2u l=64u b=0   ; 8.4 kohm
 Xload_second_plus AVDD mid_plus AVSS rppd w=2u l=64u b=0
 
 * THIRD STAGE
-* Its offset reaches the input divided by the gain of about 2.5 ahead of it, so it is
-* kept short to load the second stage lightly. It sets the latch input between 0.76 V
-* and 0.97 V over the corners.
+* Its offset reaches the input divided by the gain of 3 or more ahead of it, so it is
+* kept short to load the second stage lightly. It sets the latch input between 0.81 V
+* and 0.98 V over the corners.
 Xpair_third_plus second_minus mid_plus tail_third AVSS sg13_lv_nmos w=10u l=0.7u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 Xpair_third_minus second_plus mid_minus tail_third AVSS sg13_lv_nmos w=10u l=0.7u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 Xtail_third tail_third AVSS AVSS rppd w=1u l=20u b=0   ; 5.3 kohm

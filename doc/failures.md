@@ -239,3 +239,36 @@ state back when a step is rejected, and that an output event posted from such a 
 The bench now puts the logic's 3.2 ns in the input bridge and gives d_cosim 10 ps, so the
 Verilator model runs 3.2 ns after THERM and CLK move, when the comparators are quiet. SEL reaches
 the retimer at the same time as before.
+
+## Comparator offsets taken with the latches in reset
+The offset bench swept a DC input with CLK low, so only the preamp and gain stage decided the
+crossing, and the model was fed offsets without the latch. With a gain of only 1.96 ahead of the
+latch at ss_hot, the latch's own offset added about 3 mV rms at the input. The offset bench now
+runs the quantizer's ladder under seven comparators, each with its own input, clocked at 80 MHz
+through the clock buffer. Each input is moved cycle by cycle against the comparator's decision,
+25.6 mV at the first edge and halved at every edge, by a behavioural integrator on the bench
+side, so eleven decisions bracket every threshold within 0.05 mV. One sample takes about 45 s.
+The model bench takes the same clocked thresholds.
+
+## Three-stage comparator too slow after a full-scale step
+The first cut of the new chain (first-stage loads 9.9 kohm, second pair 10u/1u on 10.5 kohm,
+third pair 6u/0.7u) gave a gain of 6.2 at ss_hot, but the delay bench read 8 wrong decisions and
+a delay of 13.2 ns there, one period late. After the bench's 0.6 V step at the falling edge, the
+latch input 6.25 ns later read -0.03 mV against +30 mV settled for a 5 mV overdrive, because the
+second stage's output had reached only a quarter of its final value. The first stage now runs
+at twice the current on lower resistances (1.5 kohm sources, 3.5 kohm loads), so its output
+node settles in time with a 16u/1u second pair, and the second and third stages run on
+8.4 kohm loads. The latch input then reaches about 70 % of its final value at 6.25 ns at
+ss_hot, with no wrong decisions and a delay of 0.86 ns.
+
+## Harmonic missed with the clocked offsets at ss_hot
+With the first working three-stage comparator (gain 7.0 at ss_hot, 3 kohm source resistors of
+1u x 11.3u, 5.5 kohm loads of 2u x 42u, second pair 10u/1u) the clocked offsets pooled over
+five ss_hot samples were 4.9 mV rms, and the model's worst in-band harmonic was -64.4 dBc (HD3,
+sample 2). A DC mismatch run with one device group drawn at a time (16 seeds, ss_hot, latch
+excluded) gave 2.7 mV rms from the input devices, 1.8 mV from the source resistors, 1.8 mV from
+the first-stage loads and 1.9 mV from the second pair. The source resistors (now 4u x 22.6u)
+and loads (6u x 80u) were widened and the second pair grown to 16u/1u, which gave 0.4, 0.6 and
+1.5 mV for those groups. The clocked offsets now pool to 3.5 mV rms at ss_hot, and the worst
+harmonic over the five samples is -67.0 dBc. The input devices are now the largest source of
+offset, and growing them would load the second integrator further.
