@@ -229,7 +229,7 @@ Rrefn refn_source vrefn 50 noisy=0
 
 * CLOCK
 * CLK low holds every latch in reset. Its devices then carry no current and only load the
-* gain stage, so the latch's own noise is not part of this figure.
+* third stage, so the latch's own noise is not part of this figure.
 Vclk clk 0 0
 
 * INPUTS
