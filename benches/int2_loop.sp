@@ -74,8 +74,9 @@ Xint2 i2p i2n o2p o2n dvdd dvdd dvdd 0 0 0 dvdd 0 0 0 dvdd dvdd dvdd 0 trim0 tri
 + vcm vbd ib2 avdd 0 integrator2
 
 * LOADS
-* Wiring to integrator2, and the quantizer's input a side (275 to 284 fF at 10 MHz, tt and ss_hot)
-.param cquantizer=285f
+* Wiring to integrator2, and the quantizer's input a side (335 to 354 fF at 10 MHz in the
+* comparator bench, every corner)
+.param cquantizer=355f
 CW1P  o1p 0 30f
 CW1N  o1n 0 30f
 CQP   o2p 0 {cquantizer}

@@ -78,11 +78,12 @@ Xint2 i2p i2n o2p o2n q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 dvdd dvdd
 + vcm vbd ib2 avdd 0 integrator2
 
 * LOADS
-* wiring to integrator2, and the quantizer's input (275 to 284 fF a side at 10 MHz, tt and ss_hot)
+* wiring to integrator2, and the quantizer's input (335 to 354 fF a side at 10 MHz in the
+* comparator bench, every corner)
 CW1P  o1p 0 30f
 CW1N  o1n 0 30f
-CQP   o2p 0 285f
-CQN   o2n 0 285f
+CQP   o2p 0 355f
+CQN   o2n 0 355f
 
 .control
 set num_threads=1
