@@ -4,7 +4,7 @@
 * Each input device has its own rppd source resistor rather than a shared tail,
 * so no pair can steer off and each keeps its gm at +/-0.35 V differential.
 * The signal pair and the reference pair pull on opposite outputs.
-* L=1u for a low Vt at 0.6 V common mode. At W=8u and about 50 uA a device, the quantizer
+* L=1u for a low Vt at 0.6 V common mode. At W=8u and about 80 uA a device, the quantizer
 * input is 335 to 354 fF on each side at 10 MHz (comparator bench, every corner).
 Xsig_p first_minus INP src_sig_p AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance
 Xsig_n first_plus INN src_sig_n AVSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u   ; 8u halves the Vt variance

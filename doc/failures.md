@@ -248,7 +248,9 @@ runs the quantizer's ladder under seven comparators, each with its own input, cl
 through the clock buffer. Each input is moved cycle by cycle against the comparator's decision,
 25.6 mV at the first edge and halved at every edge, by a behavioural integrator on the bench
 side, so eleven decisions bracket every threshold within 0.05 mV. One sample takes about 45 s.
-The model bench takes the same clocked thresholds.
+The model bench takes the same clocked thresholds. Measured this way, the previous comparator's
+thresholds pooled to 7.8 mV rms over five ss_hot samples, with the worst of seven at 11.1 to
+18.1 mV, against 5.5 mV rms from the DC sweep.
 
 ## Three-stage comparator too slow after a full-scale step
 The first cut of the new chain (first-stage loads 9.9 kohm, second pair 10u/1u on 10.5 kohm,
