@@ -336,12 +336,18 @@ every count. Each bench takes under 2 CPU seconds to run, and building the DWA b
 
 ## Use
 
-Two commands do the set-up on a fresh machine, from the project's root:
+Two commands do the set-up on a fresh machine, from the project's root. Both start with
+`make build`, which builds the co-simulation library, the model and the DWA bench with
+Verilator, and draws the first integrator into `build/gds/integrator1.gds` (about 40 s).
 
-- `make sim` builds the co-simulation library and runs the modulator at typical, printing its
-  figures.
-- `make test` builds the co-simulation library, the model and the DWA bench, runs every pytest
-  case, draws the first integrator and then runs `signoff run` on each configuration in
+- `make sim` then runs the modulator at typical with the first integrator extracted. signoff
+  prints one line of figures (`modulator tt: tone_dbfs=..., power_mw=..., startup_ns=...`,
+  then the swings, the model's tone and error, the trim code and the CPU time), then a line for
+  each row that the bench carries (function_tt, function, power, startup, model_agreement) and
+  `Not a sign-off`. It takes about 28 minutes on two cores: the transient takes about 26 CPU
+  minutes, and the model's block simulations run beside it (the command that `make sim` runs,
+  at commit bb995da, took 28 minutes of wall time with 1560 CPU s of transient).
+- `make test` then runs every pytest case and `signoff run` on each configuration in
   `signoff/`.
 
 `.ci/run` installs what these need (Debian's make and g++, numpy, pytest and matplotlib from
@@ -373,7 +379,7 @@ These targets run outside CI and write records:
 | VCM | in | 0.6 V, output common mode of both integrators |
 | VREFP, VREFN | in | 0.74 V and 0.46 V, quantizer ladder (70 mV step, 35 uA) |
 | IBIAS | in | 20 uA into the pin, follows 1/R of an rppd resistor |
-| IDAC | in | 14.3 uA into the pin, follows 1/R of an rppd resistor |
+| IDAC | in | 229 uA (16 DAC1 units) into the pin, follows 1/R of an rppd resistor |
 | CLK | in | 80 MHz; comparators decide on the rising edge, the retimer samples on the falling edge |
 | TRIM1[2:0], TRIM2[2:0] | in | static CMOS trim codes of the two capacitor arrays, code 3 nominal; TRIM1 also sets the replica |
 | RCEN | in | enables the replica RC oscillator for the trim procedure; must be low while converting |

@@ -292,6 +292,16 @@ first cut's circuit), 244 ns with N = 8 and 209 ns with N = 16 (schematic decks 
 sign-off benches). N = 16 means 228.8 uA into IDAC and 32 reference diodes, and the pin-side rppd
 can then shrink to 2u/1u so that the pin stays near VBD + 30 mV.
 
+## DAC1 unit weak against the input
+With the reference diodes at DAC1's own 14u/8u, the fitted loop's input gain was 1.028 at tt
+and 1.029 to 1.046 at the other corners (`loop_response`), so DAC1's unit carried about 3 % less
+than the input's 114 mV over Rin. The cells' tails sit near 0.26 V, below VBD, and the saturated
+sources still lose a little current to their lower Vds. At ss_hot the model then held its SNDR
+only up to -1.25 dBFS at two of five samples (`model`, before the comparator was merged),
+because the loop saw the input 0.25 dB larger. The diodes are now 13.6u/8u, and the input gain
+reads 0.994 at tt and 1.009 at ss_cold (`loop_response`), with DAC1's saturation margin at
+61.5 mV at ss_hot (`dac1_match`).
+
 ## Loop margins at a trim code the chip does not run
 The loop benches held both integrators at trim code 3, while the replica chooses code 6 at
 ff_cold. Run at codes 0 and 7 (extracted, int1_loop at commit 2ef39fa), the first integrator's
