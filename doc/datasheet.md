@@ -66,7 +66,7 @@ The DWA logic (`rtl/dwa.sv`, synthesised to sg13g2_stdcell) has the ports below.
 | VCM | 0.6 V |
 | VREFP, VREFN | 0.74 V and 0.46 V (70 mV quantizer step, 35 uA ladder current) |
 | IBIAS | 20 uA, made as a fixed voltage across an rppd resistor |
-| IDAC | 14.3 uA, made as a fixed voltage across an rppd resistor, so the DAC currents follow 1/R |
+| IDAC | 229 uA (16 DAC1 units), made as a fixed voltage across an rppd resistor, so the DAC currents follow 1/R |
 | Input common mode | 0.6 V |
 | Full scale | 0.8 V peak differential; the ideal loop is free of overload up to -2.9 dBFS |
 | Source impedance | 50 ohm per side, as in every testbench |

@@ -406,3 +406,14 @@ and loads (6u x 80u) were widened and the second pair grown to 16u/1u, which gav
 1.5 mV for those groups. The clocked offsets now pool to 3.5 mV rms at ss_hot, and the worst
 harmonic over the five samples is -67.0 dBc. The input devices are now the largest source of
 offset, and growing them would load the second integrator further.
+
+## Harmonic margin after the loop repairs
+With the comparator, the op-amp, the DACs and Cz merged, the worst in-band harmonic is
+-65.94 dBc (HD3) at ss_hot sample 4, against -65 dBc and short of the 2 dB aimed for
+(`signoff run signoff/imprill.toml` at commit 72f7647). The same sample's parameters run with
+the model's noise seeds 2 to 6 give -64.2 to -66.3 dBc, so the margin is within the scatter of
+the noise. Removing the comparator offsets gives -78.5 dBc and removing the DAC1 errors leaves
+-65.7 dBc, so the offsets limit it, and within them the first-stage input devices (2.7 mV rms of
+about 3.5 mV). Two attempts are recorded above (-64.4 and -67.0 dBc before the merge). Larger
+input devices were not tried this round: they would add to OA2's load, whose margin at ff_cold
+(51.3 deg) and the slow corner's NTF peak (12.2 dB) have little room left.
