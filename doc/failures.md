@@ -410,7 +410,7 @@ offset, and growing them would load the second integrator further.
 ## Harmonic margin after the loop repairs
 With the comparator, the op-amp, the DACs and Cz merged, the worst in-band harmonic is
 -65.94 dBc (HD3) at ss_hot sample 4, against -65 dBc and short of the 2 dB aimed for
-(`signoff run signoff/imprill.toml` at commit 72f7647). The same sample's parameters run with
+(`signoff run signoff/imprill.toml` at commit d2bad67). The same sample's parameters run with
 the model's noise seeds 2 to 6 give -64.2 to -66.3 dBc, so the margin is within the scatter of
 the noise. Removing the comparator offsets gives -78.5 dBc and removing the DAC1 errors leaves
 -65.7 dBc, so the offsets limit it, and within them the first-stage input devices (2.7 mV rms of
