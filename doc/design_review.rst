@@ -191,3 +191,119 @@ the model.
      - The layout fault ``dac1_bias_on_dummies`` names LVS as its check. ``int1_loop``,
        ``noise``, ``dac1_match``, ``rc_trim`` and ``modulator`` run on the extracted netlist at
        every corner, and the noise bench groups the extracted devices by their nets.
+
+Fourth review
+-------------
+
+The fourth review read the built modulator as a whole, once every row of the specification
+passed, and ran single benches at single corners. A review of the repair plan followed it
+(R23 to R27). R19 and R21 are answered by the model's next round of work and are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The first integrator's margin was judged at trim code 3, but the replica chooses code 6 at
+       ff_cold, where the extracted margin was 44.7 deg (44.2 deg at code 7).
+     - serious
+     - The loop benches run both integrators at codes 0 and 7 and judge the worse. OA1's output
+       stage runs at about 830 uA a side (504 before), its cascodes are twice as wide, and its
+       Miller capacitors grew from 0.36 to 0.49 pF.
+     - ``int1_loop`` and ``int2_loop`` print ``pm_code0_deg`` and ``pm_code7_deg`` at every
+       corner, and ``pm_deg`` is the lower. Project rows hold 50 deg.
+   * - R15
+     - DAC1's sources sat at Vds 0.250 V against Vdsat 0.298 V at ss_hot.
+     - moderate
+     - Halves of 14u/8u (Vgs - Vt 0.15 to 0.18 V) with 2 um switches, and a reference of the same
+       device. DAC1's own noise rose from 43 to 50 uVrms at tt and 85 C.
+     - ``dac1_match`` prints ``vds_margin_mv``, the worst of the fourteen halves and the
+       reference, held at 50 mV at every corner.
+   * - R16
+     - DAC2's units were 12 % weak against 0.392 of DAC1's unit.
+     - serious
+     - DAC2's unit is one 11.63u/8u device at DAC1's length. A unit of DAC1's width with its
+       length setting the ratio missed by up to 4.2 % over the corners, because the kit's
+       length dependence differs between its process corners (``doc/failures.md``).
+     - ``dac1_match`` prints ``dac2_ratio_error_pct``, held at 2 % at every corner.
+   * - R17
+     - The common-mode margin read from two probes was 13 deg higher than a double injection.
+     - serious
+     - The CM loop is opened at the CMFB pair's gates in a private copy of the netlist that
+       signoff gives, schematic or extracted, and measured by voltage and current injection,
+       T = (Tv Ti - 1)/(Tv + Ti + 2). The sense bypass grew from 150 to 290 fF for lead.
+     - ``int1_loop`` and ``int2_loop`` print ``cm_pm_deg`` at codes 0 and 7, held at 50 deg.
+   * - R18
+     - VBD's noise moves every cell and scales with 2k - 7, which the balanced bench never saw.
+     - serious
+     - The noise bench runs the balanced code, 2k - 7 = 5 and full scale, and ``vn_uvrms`` is the
+       worse of the first two. VBD is made quieter at its source (R24).
+     - ``noise`` prints ``vn_balanced_uvrms``, ``vn_signal_uvrms`` and ``vn_fullscale_uvrms``.
+   * - R19
+     - The model's tone cannot tell a wrong loop from a right one.
+     - serious
+     - Not built yet: a row on the loop's shape, the sampled quantizer input against the model
+       replayed on the transistors' own decisions.
+     - None yet.
+   * - R20
+     - The model's comparator offsets left out the latch.
+     - serious
+     - Each threshold is found as a clocked decision with the latch running: seven comparators on
+       one ladder, each with its own input, moved against its own decision at every edge, eleven
+       edges bracketing it within 0.05 mV. The model takes these thresholds. Two resistor-loaded
+       stages ahead of the latch raise its gain to 8.4 to 26.5.
+     - ``comparator_offset`` prints ``offset_mv`` with the latch, 5 samples at every corner, and
+       ``comparator`` prints ``gain_before_latch``, held at 5. The harmonic row holds with these
+       offsets, at -65.9 dBc at worst, short of the 2 dB aimed for (``doc/failures.md``).
+   * - R21
+     - No transistor record puts a harmonic in band, and DAC switching is not modelled.
+     - serious
+     - Not built yet: each DAC cell's switching charge in the model, and a long transistor record
+       with HD2 and HD3 in band beside the model.
+     - None yet.
+   * - R22
+     - The transistor loop's direct step never appeared at the sampling edge, and the NTF peaked
+       at 14.5 dB at ss_hot.
+     - serious
+     - DAC2 at its ratio (R16). The pulse deck probes Rz's node, DAC2's switch currents and OA2's
+       virtual ground. The direct step is delayed by Rz Cz and OA2's settling, so Cz fell from
+       0.2 to 0.125 pF (``doc/failures.md``).
+     - ``loop_response`` prints ``ntf_peak_db`` and the direct step at every corner, and the
+       model bench ``ntf_peak_db`` and ``overload_dbfs`` with 5 samples.
+   * - R23
+     - A 12 dB NTF row would fail the designed loop itself.
+     - serious
+     - The NTF row is a gross check at 13 dB, and stability margin is judged by ``overload_dbfs``
+       at -1 dBFS.
+     - Project rows ``ntf_peak``, ``ntf_peak_samples`` and ``overload``.
+   * - R24
+     - An RC filter cannot quieten VBD in band.
+     - serious
+     - VBD is the gate of 32 diode-connected copies of a DAC1 half, fed with 16 units of current
+       (229 uA at the IDAC pin), so its noise share at 2k - 7 = 5 fell from 70 to 21 to
+       24 uVrms. Start-up also waits for a DAC1 unit current.
+     - ``noise`` at the signal code; ``modulator`` prints ``startup_dac_ns`` and
+       ``startup_ns`` is the later of it and the common mode.
+   * - R25
+     - The noise bench's servos clamped at 0.2 V.
+     - serious
+     - The servos reach 0.9 V and 0.6 V, and the VCM +/- 20 mV window check stays for each code.
+     - ``noise`` prints each code's output levels.
+   * - R26
+     - Miller capacitance alone would cut OA1's ugb by 11 to 25 %.
+     - serious
+     - The second pole was raised with output-stage current, and the Miller capacitance grew by
+       a third. OA1's ugb is 319 MHz at ss_hot and 535 MHz at ss_cold.
+     - Project row ``oa1_ugb_design`` at 250 MHz at ss_hot and ss_cold.
+   * - R27
+     - CI time, with clocked comparator searches in every model run.
+     - moderate
+     - The modulator bench runs its block simulations beside its transient, the Rz fault is aimed
+       at ``loop_response`` at four corners, and the seven thresholds are searched side by side.
+     - The README records CI's wall time.
