@@ -365,7 +365,7 @@ def test_bench_deck_with_its_own_control(tmp_path):
     text = blocks.bench_deck(environment(tmp_path), "noise", ["set num_threads=1", "op"])
     assert f".include {deck.SPICE / 'integrator2.sp'}" in text
     assert "write noise_totals.raw all" not in text
-    assert text.endswith("CQN   o2n 0 285f\n\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    assert text.endswith("CQN   o2n 0 355f\n\n.control\nset num_threads=1\nop\n.endc\n.end\n")
 
 
 @pytest.mark.parametrize("count", [4, 6, 7])
@@ -448,3 +448,14 @@ def test_trim_code_needs_its_line():
         blocks.with_trim_code("* no trim here\n", 3)
     with pytest.raises(ValueError):
         blocks.with_trim_code(".param trim_bit0=1 trim_bit1=1 trim_bit2=0\n", 8)
+
+
+def test_swing_common_mode_at_the_rail_is_not_checked():
+    # A common mode that leaves only past 90 % of the swing, where an output meets its rail
+    output, drive = swing_sweep(1.2, 1.2)
+    edge = 1.2 / math.sqrt(2)
+    common = np.where(np.abs(output) > 0.95 * edge, 0.06, 0.0)
+    assert blocks.swing({"out": output, "negated_input": drive, "out_cm": common}) == pytest.approx(edge, abs=0.005)
+    common = np.where(np.abs(output) > 0.85 * edge, 0.06, 0.0)
+    with pytest.raises(deck.SimulationError):
+        blocks.swing({"out": output, "negated_input": drive, "out_cm": common})
