@@ -406,7 +406,7 @@ wire("Metal2", -54.47, LANE_VBQ, -6.0, LANE_VBQ, "vbq")
 
 # NMOS bias, left
 mb2 = Transistor("nmos", 8, 4, 2, -66.0, YC, "vbn", "vbn", "AVSS", drain_y=YC + 2.4, source_y=YC + 0.8)
-mb12 = Transistor("nmos", 16, 1, 4, -56.0, YC, "vbq", "vbq", "AVSS", drain_y=YC + 2.4, source_y=YC + 0.8)
+mb12 = Transistor("nmos", 15.2, 1, 4, -56.0, YC, "vbq", "vbq", "AVSS", drain_y=YC + 2.4, source_y=YC + 0.8)
 mb4 = Transistor("nmos", 6, 0.13, 1, -47.0, YC, "vbnc", "vbnc", "nb4", drain_y=YC + 3.0, source_y=YC + 1.0)
 mb5 = Transistor("nmos", 0.5, 1, 1, -45.0, YC, "nb4", "vbnc", "AVSS", drain_y=YC + 1.0, source_y=YC + 2.0)
 wire("Metal2", mb2.columns[0], YC + 0.8, mb12.columns[-1], YC + 0.8, "AVSS")
