@@ -156,25 +156,28 @@ whole `.ci/run` 54 minutes.
 
 The first integrator is drawn by `layout/integrator1.py`, a klayout.db script that places the
 kit's PCells one at a time and wires them with plain rectangles (`make layout`, which writes
-`build/gds/integrator1.gds`). The cell is 184.3 x 149.3 um.
+`build/gds/integrator1.gds`). The cell is 184.3 x 158.9 um.
 
 ![Drawn first integrator](doc/integrator1_layout.png)
 
 - DAC1 runs along the bottom as a common-centroid row of split halves, D 0 1 2 3 4 5 6 6 5 4 3 2 1
   0 D, with a dummy half at each end and each switch pair above its half. The halves are
-  separate instances in the schematic too (`spice/dac1.sp`), 4.4u/8u each.
+  separate instances in the schematic too (`spice/dac1.sp`), 14u/8u each with 2u/0.13u switches,
+  which keeps every source at least 50 mV above its Vdsat (`dac1_match` prints the margin).
 - Rin and the lift resistors sit in the centre as one row of interleaved strips,
   D Lp Ln Lp Ln Rp Rn Ln Lp Ln Lp D, with a dummy strip at each end.
 - The two C1 arrays are mirrored on either side, with the trim switches below their units.
 - The op-amp sits above in five rows. The tail and input pair are interdigitated (M1 M2 M2 M1),
   and so are the fold sinks. The sinks have 13 fingers, split 7 and 6, so their centroids are one
   finger apart.
-- Every port is a pin on metal in the top cell. vgp, vgn and the op-amp's CMFB sense node
-  (`xoa_ncms`) carry non-pin labels, so the benches can probe them in the extracted netlist and
-  under a layout fault.
+- Every port is a pin on metal in the top cell. vgp, vgn, the op-amp's CMFB sense node
+  (`xoa_ncms`), its fold and first-stage output nodes (`xoa_fa`, `xoa_fb`, `xoa_o1a`,
+  `xoa_o1b`), its two bias lines (`xoa_vbn`, `xoa_vbnc`) and the seven DAC1 tails
+  (`xdac1_tail0` to `xdac1_tail6`) carry non-pin labels, so the benches can probe them in the
+  extracted netlist and under a layout fault.
 
-The extraction is capacitance only, 1001 fF of wiring in all (`signoff extract` at commit
-d4e6de2, the sum of its capacitors). The first integrator's schematic
+The extraction is capacitance only, 1135 fF of wiring in all (`signoff extract` at commit
+3260169, the sum of its capacitors). The first integrator's schematic
 has no wire estimates, since LVS refuses ideal elements, and the second integrator keeps its
 own (`spice/integrator2.sp`).
 
@@ -187,12 +190,14 @@ the sigma budget of its block:
 
 | Row | Bench | Figure | Limit | Corners, samples |
 |---|---|---|---|---|
-| comparator_offset | comparator_offset, schematic | worst of the seven preamp and gain-stage offsets, from a DC sweep with the latches held in reset | 21 mV (sigma 7 mV) | every corner, 5 |
+| comparator_offset | comparator_offset, schematic | worst of the seven thresholds against their design values, each found as a clocked decision with its latch running | 21 mV (sigma 7 mV) | every corner, 5 |
 | dac1_mismatch | dac1_match, extracted | worst of the seven DAC1 unit currents against their mean, from operating points at the integrator's pins | 1.5 % (sigma 0.5 %) | every corner, 5 |
 | replica_mismatch | rc_trim, extracted | the replica's RC against the first integrator's own RC | 1.5 % | tt, 5 |
 
-The comparator offset includes the ladder's mismatch, because each threshold is taken from the
-VREFP and VREFN pins, and excludes the latch. With no mismatch drawn both the offset and the DAC
+The comparator offset includes the ladder's mismatch and the latch's. The bench clocks seven
+comparators on one ladder at 80 MHz, each with its own input, which a bench-side integrator moves
+against that comparator's last decision, 25.6 mV at the first edge and half as much at each edge
+after. Eleven decisions bracket every threshold within 0.05 mV, and a sample takes about 45 CPU s. With no mismatch drawn both the offset and the DAC
 figures read 0.000, and two draws differ sample by sample. At tt (`signoff sim` runs of the two
 benches; the offsets with the comparator's 8u/1u input devices at commit 4292120, the DAC1
 currents from the schematic before the core was drawn):
