@@ -8,9 +8,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # THERM AND DWA_EN
-# THERM can change as early as the comparators' fastest decision, 0.26 ns after CLK at
-# ff_cold in the comparator bench, so hold is checked from there. dwa_en is static while
-# converting and is timed like THERM.
+# THERM can change 0.26 ns after CLK at ff_cold, the earliest change measured on the earlier
+# comparator, so hold is checked from there. The present comparator's fastest decision in the
+# comparator bench is 0.29 ns at ff_cold. dwa_en is static while converting and is timed like
+# THERM.
 set_input_delay -clock clk -max 2.0 [get_ports {therm[*] dwa_en}]
 set_input_delay -clock clk -min 0.26 [get_ports {therm[*] dwa_en}]
 
