@@ -17,6 +17,7 @@ CM_WINDOW = 0.020
 DAC_WINDOW = 0.001         # of the settled DAC1 unit current, each period's mean
 PROBE_DRAIN_V = 0.28       # DAC1 tail voltage at tt
 LOGIC_DELAY = 3.2e-9       # therm to sel at the slow corner
+CLOCK_DELAY = 2.0e-9       # CLK to the logic's registers; THERM holds its old value until then
 COSIM_DELAY = 10e-12
 COSIM = deck.ROOT / "build" / "cosim" / "dwa_cosim.so"
 RCOUT_LOW = 0.1            # of DVDD, highest RCOUT while RCEN is low
@@ -86,18 +87,24 @@ Xmod avdd 0 dvdd_node 0 inp inn vcm refp refn ibias idac clk {trim1} {trim2} rce
 * DWA LOGIC
 Vrst rst_n 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 50e-12:g} {{dvdd}})
 Rdwa_en dvdd_node dwa_en 1k
-Ain [therm6 therm5 therm4 therm3 therm2 therm1 therm0 dwa_en rst_n clk]
-+ [d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0 d_dwa_en d_rst_n d_clk] logic_in
+Ain [therm6 therm5 therm4 therm3 therm2 therm1 therm0 dwa_en rst_n]
++ [d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0 d_dwa_en d_rst_n] logic_in
+Aclk [clk] [d_clk] clock_in
 Adwa [d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0 d_dwa_en d_rst_n d_clk]
 + [d_dout2 d_dout1 d_dout0 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] dwa_logic
 Aout [d_dout2 d_dout1 d_dout0 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0]
 + [dout2 dout1 dout0 logic6 logic5 logic4 logic3 logic2 logic1 logic0] logic_out
-* The logic's delay sits in the input bridge, so the Verilator model runs 3.2 ns after THERM and
-* CLK move, away from the comparators' edges. With the delay on d_cosim's outputs, one cycle at
-* ff_cold ended with SEL on cells 2, 3 and 5 for a count of 4, one bit's change lost. We think
-* d_cosim cannot take its Verilator state back when ngspice rejects a time step.
+* The logic's delay sits in the input bridges, so the Verilator model runs 3.2 ns after THERM
+* moves and 2 ns after CLK, each time away from the comparators' edges. With the delay on
+* d_cosim's outputs, one cycle at ff_cold ended with SEL on cells 2, 3 and 5 for a count of 4,
+* one bit's change lost. We think d_cosim cannot take its Verilator state back when ngspice
+* rejects a time step. CLK and THERM once shared one delay, and at ff_cold the pointer's update
+* and THERM's then reached the logic 0.25 ns apart. The first SEL update's edges made ngspice
+* reject steps around the second, and a cell stayed selected for four cycles.
 .model logic_in adc_bridge(in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay={LOGIC_DELAY - COSIM_DELAY:g}
 + fall_delay={LOGIC_DELAY - COSIM_DELAY:g})
+.model clock_in adc_bridge(in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay={CLOCK_DELAY - COSIM_DELAY:g}
++ fall_delay={CLOCK_DELAY - COSIM_DELAY:g})
 .model dwa_logic d_cosim(simulation="{COSIM}" delay={COSIM_DELAY:g})
 .model logic_out dac_bridge(out_low=0 out_high={{dvdd}} out_undef={{dvdd/2}} input_load=1f t_rise=100p t_fall=100p)
 * Output drive of a small standard cell
