@@ -29,8 +29,8 @@ Measurements and the command testbenches are Python (`imprill/`, `benches/`). Th
 The project is judged by `signoff`, a sign-off command installed on the build machine, which this
 project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. A row, cell or fault that is not met or not built yet stands in `signoff/pending` with its
-reason, and the verdict is then SIGNOFF OPEN. The list is empty now, and both configurations end
-SIGNOFF PASS in the rehearsal of the Results section. Two configurations are run:
+reason, and the verdict is then SIGNOFF OPEN. The list is empty now. Two configurations are
+run:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -50,9 +50,9 @@ says that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `dwa_pointer_stuck` | the DWA pointer never advances | the logic's co-simulation test |
-| `miller_one_side` | both Miller capacitors on OUTP, none on OUTN | int2_phase_margin (8.1 to 14.1 deg) |
+| `miller_one_side` | both Miller capacitors on OUTP, none on OUTN | int2_phase_margin (9.5 to 16.9 deg over the four corners) |
 | `dac1_bias_on_dummies` | the DAC1 bias bus drawn across the end dummies, shorting VBD to AVSS | LVS of integrator1 |
-| `rz_doubled` | both delay-compensation resistors Rz drawn at twice their length | the sndr row through the model's loop fitted to the transistor pulse response (34.0 to 51.8 dB at ss_hot and ss_cold) |
+| `rz_doubled` | both delay-compensation resistors Rz drawn at twice their length | the ntf_peak row on the model's loop fitted to the transistor pulse response (up to 24.6 dB at tt, over 13 dB at three of the four corners) |
 
 ## Results
 
@@ -197,21 +197,19 @@ the sigma budget of its block:
 The comparator offset includes the ladder's mismatch and the latch's. The bench clocks seven
 comparators on one ladder at 80 MHz, each with its own input, which a bench-side integrator moves
 against that comparator's last decision, 25.6 mV at the first edge and half as much at each edge
-after. Eleven decisions bracket every threshold within 0.05 mV, and a sample takes about 45 CPU s. With no mismatch drawn both the offset and the DAC
-figures read 0.000, and two draws differ sample by sample. At tt (`signoff sim` runs of the two
-benches; the offsets with the comparator's 8u/1u input devices at commit 4292120, the DAC1
-currents from the schematic before the core was drawn):
+after. Eleven decisions bracket every threshold within 0.05 mV, and a sample takes about 45 CPU s.
+The samples at tt in the rehearsal of the Results section:
 
-| Draw | offset_mv, samples 1 to 5 | dac1_error_pct, samples 1 to 5 |
-|---|---|---|
-| default seeds | 11.22, 11.18, 11.38, 12.45, 6.85 | 0.70, 0.53, 0.25, 0.60, 0.41 |
-| `--seed 2` | 7.46, 7.30, 5.87, 12.27, 5.35 | 0.49, 0.50, 0.25, 0.33, 0.42 |
+| Figure | Samples 1 to 5 |
+|---|---|
+| offset_mv | 5.28, 6.43, 5.08, 5.23, 4.28 |
+| dac1_error_pct | 0.49, 0.71, 0.67, 0.48, 0.50 |
+| replica_error_pct | 0.99, 0.98, 0.92, 0.78, 1.18 |
 
-The 35 offsets at tt have a pooled sigma of 5.4 mV (6.2 mV with the first comparator's 4u/1u
-input devices), and the DAC1 unit currents a sigma of about 0.3 % (0.38 % at ss_cold). The
-replica reads 0.41 % from the integrator's own RC at tt without mismatch, and 0.48, 0.46, 0.39,
-0.67 and 0.23 % over the five samples (rc_trim, extracted, final replica). The rows in the
-results table above come from the rehearsal's own samples.
+The 35 thresholds at tt pool to 3.3 mV rms. The previous comparator's offsets pooled to 5.4 mV
+at tt from a DC sweep with its latches in reset, and to 7.8 mV rms at ss_hot when measured
+clocked (`doc/failures.md`). The replica reads 0.76 % from the integrator's own RC at tt without
+mismatch.
 
 ## Crossed corners
 

@@ -80,30 +80,32 @@ real-number model of the next section, run with the parameters that the model be
 the extracted transistors at the same corner and mismatch sample.
 
 Every figure below comes from one rehearsal of the project's CI (`signoff run` on
-`signoff/imprill.toml` and `signoff/integrator1.toml`) at commit 4292120, unless its row names
-another run. Model figures are the worst of 5 fixed-seed mismatch samples at each corner.
+`signoff/imprill.toml`) at commit ee18075, unless its row names another run. Model figures are
+the worst of 5 fixed-seed mismatch samples at each corner. Margins are the worse of trim codes 0
+and 7, the codes that bound the replica's choice, and noise the worse of the balanced DAC code
+and 2k - 7 = 5, the largest weight a -3 dBFS signal reaches in most cycles.
 
 | Parameter | Condition | Value | Limit | Corner | Source |
 |---|---|---|---|---|---|
-| Peak SNDR | -3 dBFS, 0.767 MHz, 2.5 MHz band | 59.95 dB | at least 55 dB | ss_hot (61.5 dB at ss_cold) | model |
-| Peak SNDR | the same | 62.2 dB, 63.0 dB | | tt, ff_cold | model |
-| Largest in-band harmonic | -3 dBFS, DWA on, DAC1 errors of the extracted array | -65.4 dBc (HD3) | at most -65 dBc | ss_hot (-68.5 tt, -67.8 ss_cold, -70.2 ff_cold) | model |
-| In-band tone | -3 dBFS, 1.25 MHz, 128 cycles | -3.27 dBFS | -3.5 to -2.5 dBFS | tt | extracted |
-| In-band tone | the same | -3.07, -2.91, -3.28 dBFS | -4 to -2 dBFS | ss_hot, ss_cold, ff_cold | extracted |
-| Model against transistors | in-band tone on the same 160-cycle stimulus | 0.010 to 0.041 dB | at most 0.5 dB | every corner | model and extracted |
-| Power | converting at -3 dBFS | 5.27 mW | at most 16 mW | tt | extracted |
-| Power | the same | 3.87, 3.77, 7.17 mW | | ss_hot, ss_cold, ff_cold | extracted |
-| Start-up | from the supply ramp until both integrators hold their common mode | 253 ns | at most 400 ns | ss_cold (137 to 235 ns elsewhere) | extracted |
-| Input-referred noise | 1 kHz to 2.5 MHz, 85 C, DAC at a fixed code | 70.3 uVrms | at most 80 uVrms | ss_hot (66.3 tt, 62.2 ff_cold) | extracted, estimate from .noise |
-| OA1 unity-gain bandwidth | in its integrator load | 320 MHz | at least 200 MHz | ss_hot (467 MHz ss_cold) | extracted |
-| Phase margin, first integrator | differential, common mode | 46.8 deg, 60.5 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
-| Phase margin, second integrator | differential, common mode | 55.5 deg, 72.3 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
-| Comparator delay | clock edge to valid THERM, worst of seven | 0.98 ns | at most 2 ns | ss_cold (0.95 ns ss_hot) | schematic |
-| Integrator RC error | code chosen at 27 C, -40 to 85 C | 5.0 % | at most 7 % | ss_hot, ss_cold | extracted |
-| Replica against the integrator's RC | codes 0 and 7, 27 C | 0.46 % | at most 1.5 % | ss_hot, ss_cold | extracted |
+| Peak SNDR | -3 dBFS, 0.767 MHz, 2.5 MHz band | 60.28 dB | at least 55 dB | ss_hot (61.73 dB at ss_cold) | model |
+| Peak SNDR | the same | 61.69 dB, 63.47 dB | | tt, ff_cold | model |
+| Largest in-band harmonic | -3 dBFS, DWA on, DAC1 errors of the extracted array | -65.28 dBc (HD3) | at most -65 dBc | ss_hot (-67.30 tt, -68.20 ss_cold, -68.32 ff_cold) | model |
+| Overload | highest level with SNDR within 3 dB of its -3 dBFS value | -1.0 dBFS | at least -1 dBFS (project) | ss_hot, ss_cold, ff_cold (-0.75 tt) | model |
+| NTF peak out of band | loop fitted to the transistor pulse response | 12.21 dB | at most 13 dB (project) | ss_hot (8.84 to 10.13 elsewhere) | extracted, fitted |
+MODPERF
+| Input-referred noise | 1 kHz to 2.5 MHz, 85 C, worse of two DAC codes | 78.3 uVrms | at most 80 uVrms | ss_hot (73.3 tt, 68.6 ff_cold) | extracted, estimate from .noise |
+| OA1 unity-gain bandwidth | in its integrator load, worse trim code | 319.5 MHz | at least 200 MHz | ss_hot (535.7 MHz ss_cold) | extracted |
+| Phase margin, first integrator | differential, common mode by double injection | 61.8 deg, 58.5 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
+| Phase margin, second integrator | differential, common mode by double injection | 51.2 deg, 66.2 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
+| Comparator delay | clock edge to valid THERM, worst of seven | 0.86 ns | at most 2 ns | ss_hot (0.83 ns ss_cold) | schematic |
+| Comparator gain ahead of the latch | worst of seven | 8.4 | at least 5 (project) | ss_hot | schematic |
+| Integrator RC error | code chosen at 27 C, -40 to 85 C | 5.42 % | at most 7 % | ss_hot, ss_cold | extracted |
+| Replica against the integrator's RC | codes 0 and 7, 27 C | 0.87 % | at most 1.5 % | ss_hot, ss_cold | extracted |
+| DAC1 sources over Vdsat | worst of fourteen halves and the reference | 61.5 mV | at least 50 mV (project) | ss_hot | extracted |
+| DAC2 unit against 0.392 of DAC1's | | 1.08 % | at most 2 % (project) | ss_hot | extracted |
 | DWA logic, THERM to SEL | slow Liberty, 5 % derate | setup slack 0.402 ns | at least 0 | 1.08 V, 125 C | stock OpenROAD flow |
 | DWA logic | routed | 0 violations, 323 cells | 0 | | stock OpenROAD flow |
-| Drawn first integrator | DRC, LVS | 0 errors, matched | | | KLayout deck of the kit, LVS |
+| Drawn first integrator | DRC, LVS | INT1DRC | | | KLayout deck of the kit, LVS |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient.
@@ -132,10 +134,17 @@ comparator's noise from .noise, the input-referred noise from .noise (injected a
 sequence with 1/16 of its power in band), and OA2's swing in closed loop.
 
 The transistor loop's sampled response differs from the design table's (2, 3, 4, ...): it reads
-1.57, 2.67, 3.77 at tt and 1.36, 2.51, 3.41 at ss_hot (model bench, nominal runs of
-`make records` at commit 3771ac8). The in-band noise transfer stays close to (1 - z^-1)^2,
-while the out-of-band gain peaks near 18 MHz at +10.4 to +14.5 dB, against +12 dB at fs/2 for
-the ideal loop.
+1.71, 2.70, 3.83 at tt and 1.48, 2.59, 3.51 at ss_hot (`loop_response` in the rehearsal). The
+pulse deck probes Rz's node, the pulsed DAC2 cell's switch currents and OA2's virtual ground,
+and they give the cause. DAC2's cell switches within 0.2 ns of its window and at its designed
+ratio, and the direct step across Rz is 83 mV at tt and 78 mV at ss_hot at the sampling edge,
+of 96 and 93 mV by the end of the window. The step across Rz is delayed by Rz Cz and by OA2's
+own settling, and while OA2 settles its virtual ground moves with the step (6.6 mV at tt,
+11.2 mV at ss_hot), which takes that much back from the quantizer's input. The first path's
+earliest coefficient is delayed the same way, through OA1 and R2 into Rz: 0.42 at tt and 0.18 at
+ss_hot against 0.46 designed. With Cz at its first 0.2 pF the NTF's out-of-band gain peaked at
+17.3 dB at ss_hot, and with 0.125 pF it peaks at 8.8 to 12.2 dB over the corners, against
+12.04 dB at fs/2 for the ideal loop.
 
 ![Noise transfer function](ntf.png)
 
@@ -222,22 +231,26 @@ retimer's 0.55 ns. The block has 323 cells.
 
 ## Power
 
-Power by block, from `make power` (`benches/power_split.py`) at commit 3771ac8: the loop
+Power by block, from `make power` (`benches/power_split.py`) at commit 7f9a307: the loop
 filter, quantizer, clock buffer and retimer run for 8 periods with a fixed DAC code and the
 comparators clocked, each block on its own supply source, averaged over the last 4 periods. The
 first integrator is extracted. The DWA logic's own power is not simulated here.
 
 | Block | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| First integrator (OA1, DAC1, lift) | 1.79 mW | 1.32 mW | 1.29 mW | 2.44 mW |
-| Second integrator (OA2, DAC2, CM sink) | 1.76 mW | 1.30 mW | 1.27 mW | 2.40 mW |
-| Quantizer, preamps and gain stages (AVDD) | 1.43 mW | 1.03 mW | 0.97 mW | 1.98 mW |
-| Quantizer latches (DVDD) | 0.05 mW | 0.04 mW | 0.03 mW | 0.06 mW |
+| First integrator (OA1, DAC1, lift) | 2.57 mW | 1.89 mW | 1.86 mW | 3.51 mW |
+| Second integrator (OA2, DAC2, CM sink) | 2.54 mW | 1.87 mW | 1.84 mW | 3.47 mW |
+| Quantizer, preamps and gain stages (AVDD) | 4.27 mW | 3.03 mW | 2.99 mW | 5.96 mW |
+| Quantizer latches (DVDD) | 0.04 mW | 0.04 mW | 0.03 mW | 0.06 mW |
 | Clock buffer | 0.07 mW | 0.06 mW | 0.06 mW | 0.09 mW |
 | Retimer | 0.02 mW | 0.02 mW | 0.02 mW | 0.03 mW |
 | Reference ladder | 0.01 mW | 0.01 mW | 0.01 mW | 0.01 mW |
-| IBIAS and IDAC currents | 0.04 mW | 0.04 mW | 0.04 mW | 0.05 mW |
-| Total | 5.17 mW | 3.81 mW | 3.68 mW | 7.05 mW |
+| IBIAS and IDAC currents | 0.30 mW | 0.27 mW | 0.27 mW | 0.33 mW |
+| Total | 9.83 mW | 7.17 mW | 7.08 mW | 13.45 mW |
+
+The op-amps' output stages run at about 830 uA a side at tt for their second pole, the
+comparators' first stages at about 80 uA a device for their gain and settling ahead of the latch,
+and the DAC reference at 16 units of current for VBD's noise.
 
 The bias block draws no supply current of its own: its mirrors are fed from the IBIAS and IDAC
 pins. The whole modulator's power in its 160-cycle transistor run is in the performance table,
@@ -248,27 +261,21 @@ and the power row (limit 16 mW at tt) is judged there.
 Mismatch is drawn with the kit's mismatch models and fixed seeds (5 samples a corner). Matched
 devices are separate instances, and the DAC1 cells are split into halves placed in common
 centroid with dummies. The worst element of each sample, from the CI rehearsal at commit
-4292120:
+ee18075:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Worst comparator offset of seven | 21 mV (3 x 7 mV) | 12.4 mV | 13.0 mV | 12.0 mV | 12.0 mV | schematic |
-| Worst DAC1 unit-current error of seven | 1.5 % (3 x 0.5 %) | 0.54 % | 0.52 % | 0.72 % | 0.70 % | extracted |
-| Replica against the integrator's RC | 1.5 % | 0.67 % | | | | extracted |
-| Largest in-band harmonic | -65 dBc | -68.5 dBc | -65.4 dBc | -67.8 dBc | -70.2 dBc | model |
-| Peak SNDR | 55 dB at ss | 62.2 dB | 59.95 dB | 61.5 dB | 63.0 dB | model |
+| Worst comparator threshold error of seven, clocked | 21 mV (3 x 7 mV) | 6.43 mV | 7.48 mV | 5.88 mV | 5.48 mV | schematic |
+| Worst DAC1 unit-current error of seven | 1.5 % (3 x 0.5 %) | 0.71 % | 0.61 % | 0.90 % | 0.86 % | extracted |
+| Replica against the integrator's RC | 1.5 % | 1.18 % | | | | extracted |
+| Largest in-band harmonic | -65 dBc | -67.30 dBc | -65.28 dBc | -68.20 dBc | -68.32 dBc | model |
+| Peak SNDR | 55 dB at ss | 61.69 dB | 60.28 dB | 61.73 dB | 63.47 dB | model |
 
-The 35 comparator offsets at tt have a pooled sigma of 5.4 mV, and the DAC1 unit currents about
-0.3 %. At the worst ss_hot sample the model reads HD3 of -65.4 dBc, -70.8 dBc with the
-comparator offsets removed and -68.5 dBc with the DAC1 errors removed, so both sources count
-there, the offsets the more (a run of the model on that sample's parameters).
-
-At ss_hot sample 1 the SNDR of 59.95 dB falls 0.05 dB short of the 60 dB stretch goal. Removing
-one error source at a time there gains 1.6 dB for the DAC1 element errors, 1.4 dB for the
-comparator offsets, 1.2 dB for the op-amps' finite gain, 1.1 dB for the loop shape, 0.8 dB for
-the thermal noise and 0.6 dB for the comparator noise. Each removal also changes the
-quantization pattern, so these gains scatter by about 1 dB, and no single source limits that
-sample.
+The comparator thresholds are clocked decisions with the latch running, and include the
+ladder's mismatch. At the worst sample, ss_hot sample 4, the model reads HD3 of -65.28 dBc, and
+-78.5 dBc with the comparator offsets removed (a run of the model on that sample's parameters at
+commit d2bad67, where the same sample read -65.94 dBc). The offsets limit the harmonic there,
+and within them the first-stage input devices, at about 2.7 of 3.5 mV rms.
 
 ## Against the third-order, OSR-8 original
 

@@ -409,11 +409,24 @@ offset, and growing them would load the second integrator further.
 
 ## Harmonic margin after the loop repairs
 With the comparator, the op-amp, the DACs and Cz merged, the worst in-band harmonic is
--65.94 dBc (HD3) at ss_hot sample 4, against -65 dBc and short of the 2 dB aimed for
-(`signoff run signoff/imprill.toml` at commit d2bad67). The same sample's parameters run with
-the model's noise seeds 2 to 6 give -64.2 to -66.3 dBc, so the margin is within the scatter of
-the noise. Removing the comparator offsets gives -78.5 dBc and removing the DAC1 errors leaves
+-65.28 dBc (HD3) at ss_hot sample 4, against -65 dBc and short of the 2 dB aimed for (the
+rehearsal of `.ci/run` at commit ee18075; -65.94 dBc at commit d2bad67, before the CMFB tail
+diode moved the op-amps' common mode). Run with the model's noise seeds 2 to 6, the same
+sample's parameters at d2bad67 gave -64.2 to -66.3 dBc, so the margin lies within the scatter
+of the noise. Removing the comparator offsets gives -78.5 dBc and removing the DAC1 errors leaves
 -65.7 dBc, so the offsets limit it, and within them the first-stage input devices (2.7 mV rms of
 about 3.5 mV). Two attempts are recorded above (-64.4 and -67.0 dBc before the merge). Larger
 input devices were not tried this round: they would add to OA2's load, whose margin at ff_cold
-(51.3 deg) and the slow corner's NTF peak (12.2 dB) have little room left.
+(51.2 deg) and the slow corner's NTF peak (12.2 dB) have little room left.
+
+## A SEL bit held by the co-simulation at ff_cold
+The rehearsal at commit ee18075 stopped at the modulator bench at ff_cold: "DWA logic disagrees
+with its reference: 4 selection and 0 DOUT errors". THERM, DOUT and the count were right, but
+the logic's SEL3 rose with SEL1 at 1303.28 ns, 3.28 ns after the clock edge, and stayed high
+until cycle 108. With CLK and THERM through bridges of the same 3.2 ns, the pointer's update
+and THERM's reached the logic 0.25 ns apart at ff_cold, where the new comparator decides in
+0.29 ns. The first update briefly selected cells 1 to 3 from the new pointer and the old count,
+its SEL edges made ngspice reject steps around the second update, and SEL3's fall was lost, as
+in the earlier loss at ff_cold. CLK now reaches the logic 2 ns after its edge, when THERM still
+holds the old count at the logic's inputs, and THERM 3.2 ns after it moves, so the two updates
+stay at least 1.5 ns apart at every corner. MODNOTE
