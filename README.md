@@ -242,9 +242,9 @@ The model bench (`benches/model.py`, command bench with integrator1 in `cell`) w
 corner and mismatch sample:
 1. the trim search on the replica, as the modulator bench does;
 2. block simulations through the sign-off netlist (`imprill/blocks.py`): the seven DAC1 unit
-   currents of the extracted array, the seven comparator offsets, the comparator's noise and the
-   input-referred noise from .noise, the op-amps' gain and bandwidth in their integrator loads,
-   and OA2's swing;
+   currents of the extracted array, the seven comparator thresholds as clocked decisions, the
+   comparator's noise, the input-referred noise from .noise at 2k - 7 = 5, the op-amps' gain and
+   bandwidth in their integrator loads at the trim code the replica chose, and OA2's swing;
 3. the loop filter's response to one DAC pulse (`imprill/loop.py`): the extracted first
    integrator, the second integrator, both DACs, the retimer and the clock buffer, driven through
    SEL with the quantizer as load, and two input pulses that stop the ramp. The model's
@@ -253,9 +253,18 @@ corner and mismatch sample:
    2.5 MHz band), Hann window, then the same with each error source removed in turn.
 
 It prints sndr_db, hd_max_dbc and the limiting error source (the one whose removal gains most
-SNDR), with the fitted loop and every block figure behind them. The modulator bench runs the
-same characterisation at its corner after its transient, runs the model on its own 160-cycle
-stimulus, and prints model_error_db, the difference of the two in-band tones.
+SNDR), with the fitted loop and every block figure behind them. It also prints ntf_peak_db, the
+largest gain of the fitted loop's NTF between 2.5 MHz and 40 MHz, and overload_dbfs, the highest
+input level in 0.25 dB steps up to 0 dBFS at which the SNDR stays within 3 dB of its value at
+-3 dBFS. The modulator bench runs the same characterisation at its corner beside its transient,
+runs the model on its own 160-cycle stimulus, and prints model_error_db, the difference of the
+two in-band tones.
+
+The loop-response bench (`benches/loop_response.py`) runs steps 1 and 3 alone at each corner,
+with the op-amps' gain for the poles, and prints the fitted loop, ntf_peak_db and the direct
+DAC2 step: the pulsed DAC2 cell's current, the step across Rz at the sampling edge and at the
+end of the DAC window, and OA2's virtual ground. It carries the ntf_peak row and the Rz fault,
+in about 150 CPU s a corner.
 
 `make records` runs the model bench at tt, ss_hot and ss_cold without mismatch and at tt with two
 samples, then `benches/model_records.py`, which writes `doc/model_records.md` (SNDR against
