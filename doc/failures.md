@@ -430,3 +430,12 @@ its SEL edges made ngspice reject steps around the second update, and SEL3's fal
 in the earlier loss at ff_cold. CLK now reaches the logic 2 ns after its edge, when THERM still
 holds the old count at the logic's inputs, and THERM 3.2 ns after it moves, so the two updates
 stay at least 1.5 ns apart at every corner. MODNOTE
+
+## OA1's cascodes at the hot crossings
+At the crossed corners (`make crossed`, int1_loop) the NMOS cascodes of OA1 keep only 12.5 mV
+over Vdsat at tt_hot_high (1.32 V, 85 C) and sit 47.9 mV below it at ff_hot_low (ff, 1.08 V,
+85 C), against 84 mV at ss_hot. The fold sinks keep at least 63.5 mV there, and the margins
+stay at 65 deg and more differential and 51 deg and more in common mode. The cascode gate comes
+from a diode over a triode device, whose drop falls faster with temperature on fast devices than
+the output stage's Vgs, which sets the cascodes' drains. Not mended yet: the cascode bias would
+need to follow the output stage's gate level rather than its own diode.
