@@ -436,6 +436,6 @@ At the crossed corners (`make crossed`, int1_loop) the NMOS cascodes of OA1 keep
 over Vdsat at tt_hot_high (1.32 V, 85 C) and sit 47.9 mV below it at ff_hot_low (ff, 1.08 V,
 85 C), against 84 mV at ss_hot. The fold sinks keep at least 63.5 mV there, and the margins
 stay at 65 deg and more differential and 51 deg and more in common mode. The cascode gate comes
-from a diode over a triode device, whose drop falls faster with temperature on fast devices than
-the output stage's Vgs, which sets the cascodes' drains. Not mended yet: the cascode bias would
-need to follow the output stage's gate level rather than its own diode.
+from a diode over a triode device, while the cascodes' drains sit at the output stage's gate
+level, and the two move apart when hot. That is where the margin goes; why the fast, low-supply
+crossing loses most has not been analysed. Not mended yet.
