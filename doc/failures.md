@@ -439,3 +439,13 @@ stay at 65 deg and more differential and 51 deg and more in common mode. The cas
 from a diode over a triode device, while the cascodes' drains sit at the output stage's gate
 level, and the two move apart when hot. That is where the margin goes; why the fast, low-supply
 crossing loses most has not been analysed. Not mended yet.
+
+## Output common mode under mismatch
+In `make mismatch-run` at commit 7f9a307, sample 2 converts correctly (tone -2.987 dBFS,
+dwa_errors 0), but OA2's output common mode settles 16.6 to 20.6 mV below VCM, so the common
+mode never stays inside the bench's 20 mV window and start-up reads the end of the record. The
+op-amp's common mode is sensitive to the balance of its CMFB: about 10 mV for 1 um of the
+CMFB tail diode's 15.2 um (int1_loop at three corners, schematic), so a few percent of current
+mismatch in that loop moves it by as much. The start-up row is judged without mismatch, where
+the common mode sits within 10 mV of VCM. Not mended yet: a CMFB with more gain at DC would hold
+it.
