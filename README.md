@@ -56,45 +56,62 @@ says that it is a deliberate test bug.
 
 ## Results
 
-Unless a row says otherwise, the figures come from one rehearsal of `.ci/run` in a clean clone
-beside a copy of the shared documents, with an empty HOME, at commit 4292120. It exited 0, and
-both configurations ended SIGNOFF PASS. A second rehearsal, the same way at commit d4e6de2
-(which dropped an unused saved node and tidied docstrings), printed the same spec table to the
-last digit and also ended SIGNOFF PASS twice, in 48 minutes. "Extracted" means
-the drawn first integrator with its extracted capacitance and every other block as schematic,
-which is what every transistor bench simulates. "Schematic" means that the bench does not use
-the first integrator. "Model" means the real-number model run with the parameters that the model
-bench measured on those transistors at the same corner and sample.
+The figures come from a rehearsal of `.ci/run` at commit ee18075, in a clean clone beside a copy
+of the shared documents, with an empty HOME, unless a row says otherwise. Its spec check took
+2132 s and its faults 211 s of wall time on 8 cores, and it stopped after `signoff/imprill.toml`
+(2388 s in all) with SIGNOFF FAIL. The modulator bench at ff_cold refused its run because the
+co-simulated DWA logic had kept one SEL bit high for four cycles (`doc/failures.md`), so the three
+rows that it carries there gave no value, and every other row of the 39 passed. The bench now
+gives the logic its clock 2 ns after the edge, and the modulator rows below come from
+`signoff sim signoff/imprill.toml modulator` at the four corners with that change, at commit
+7f9a307. "Extracted" means the drawn first integrator with its extracted capacitance and every
+other block as schematic, which is what every transistor bench simulates. "Schematic" means that
+the bench does not use the first integrator. "Model" means the real-number model run with the
+parameters that the model bench measured on those transistors at the same corner and sample.
+Margins are the worse of trim codes 0 and 7, and noise the worse of the balanced code and
+2k - 7 = 5.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| In-band tone, -3 dBFS at 1.25 MHz (function_tt, function) | -3.5 to -2.5 dBFS at tt, -4 to -2 elsewhere | -3.27 | -3.07 | -2.91 | -3.28 | modulator, extracted |
-| Model tone against the transistors (model_agreement) | at most 0.5 dB | 0.041 | 0.010 | 0.013 | 0.025 | modulator, model and extracted |
-| Power | at most 16 mW at tt | 5.27 | 3.87 | 3.77 | 7.17 | modulator, extracted |
-| Start-up from the supply ramp | at most 400 ns | 175 | 235 | 253 | 137 | modulator, extracted |
-| Peak SNDR at -3 dBFS, worst of 5 samples (sndr) | at least 55 dB at ss | 62.2 | 59.95 | 61.5 | 63.0 | model |
-| Largest in-band harmonic, DWA on, worst of 5 samples (harmonic) | at most -65 dBc | -68.5 | -65.4 | -67.8 | -70.2 | model, DAC1 errors from the extracted array |
-| OA1 unity-gain bandwidth in its integrator load (ugb) | at least 200 MHz at ss | 461 | 320 | 467 | 689 | int1_loop, extracted |
-| First integrator phase margin | at least 45 deg | 54.7 | 61.6 | 55.7 | 46.8 | int1_loop, extracted |
-| First integrator CM phase margin | at least 45 deg | 64.2 | 60.5 | 62.0 | 66.1 | int1_loop, extracted |
-| Second integrator phase margin | at least 45 deg | 57.9 | 60.0 | 61.8 | 55.5 | int2_loop, extracted |
-| Second integrator CM phase margin | at least 45 deg | 75.4 | 72.3 | 73.3 | 77.0 | int2_loop, extracted |
-| Input-referred noise, 1 kHz to 2.5 MHz at 85 C | at most 80 uVrms | 66.3 | 70.3 | as ss_hot | 62.2 | noise, extracted, estimate from .noise |
-| The same at the corner's own temperature (information) | | 61.4 | 70.3 | 60.4 | 53.7 | noise, extracted, estimate from .noise |
-| Comparator delay, worst of seven | at most 2 ns at ss | 0.58 | 0.95 | 0.98 | 0.40 | comparator, schematic |
-| RC error after trim, worst of -40, 27 and 85 C | at most 7 % | 4.85 | 5.00 | 5.00 | 3.54 | rc_trim, extracted |
-| Replica against the first integrator's own RC (replica_error) | at most 1.5 % | 0.41 | 0.46 | 0.46 | 0.26 | rc_trim, extracted |
-| Worst comparator offset of seven, 5 samples (comparator_offset) | at most 21 mV | 12.4 | 13.0 | 12.0 | 12.0 | comparator_offset, schematic |
-| Worst DAC1 unit-current error of seven, 5 samples (dac1_mismatch) | at most 1.5 % | 0.54 | 0.52 | 0.72 | 0.70 | dac1_match, extracted |
-| Replica error, 5 samples (replica_mismatch) | at most 1.5 % | 0.67 | | | | rc_trim, extracted |
+| In-band tone, -3 dBFS at 1.25 MHz (function_tt, function) | -3.5 to -2.5 dBFS at tt, -4 to -2 elsewhere | -3.04 | -2.97 | -2.88 | -3.05 | modulator, extracted |
+| Model tone against the transistors (model_agreement) | at most 0.5 dB | 0.058 | 0.046 | 0.010 | 0.039 | modulator, model and extracted |
+| Power | at most 16 mW at tt | 9.92 | 7.25 | 7.18 | 13.56 | modulator, extracted |
+| Start-up from the supply ramp, common mode and a DAC1 unit current | at most 400 ns | 200 | 238 | 282 | 163 | modulator, extracted |
+| Peak SNDR at -3 dBFS, worst of 5 samples (sndr) | at least 55 dB at ss | 61.69 | 60.28 | 61.73 | 63.47 | model |
+| Largest in-band harmonic, DWA on, worst of 5 samples (harmonic) | at most -65 dBc | -67.30 | -65.28 | -68.20 | -68.32 | model, DAC1 errors from the extracted array |
+| OA1 unity-gain bandwidth in its integrator load (ugb) | at least 200 MHz at ss | 491.5 | 319.5 | 535.7 | 832.7 | int1_loop, extracted |
+| First integrator phase margin | at least 45 deg (50 project) | 71.7 | 77.1 | 71.9 | 61.8 | int1_loop, extracted |
+| First integrator CM phase margin, double injection | at least 45 deg (50 project) | 60.9 | 58.5 | 60.0 | 61.0 | int1_loop, extracted |
+| Second integrator phase margin | at least 45 deg (50 project) | 54.0 | 56.7 | 57.5 | 51.2 | int2_loop, extracted |
+| Second integrator CM phase margin, double injection | at least 45 deg (50 project) | 68.1 | 66.2 | 67.4 | 67.7 | int2_loop, extracted |
+| Input-referred noise, 1 kHz to 2.5 MHz at 85 C | at most 80 uVrms | 73.3 | 78.3 | as ss_hot | 68.6 | noise, extracted, estimate from .noise |
+| The same at the corner's own temperature (information) | | 70.0 | 78.3 | 69.7 | 61.3 | noise, extracted, estimate from .noise |
+| Comparator delay, worst of seven | at most 2 ns at ss | 0.52 | 0.86 | 0.83 | 0.35 | comparator, schematic |
+| RC error after trim, worst of -40, 27 and 85 C | at most 7 % | 4.94 | 5.42 | 5.42 | 3.09 | rc_trim, extracted |
+| Replica against the first integrator's own RC (replica_error) | at most 1.5 % | 0.76 | 0.87 | 0.87 | 0.54 | rc_trim, extracted |
+| Worst comparator threshold error of seven, clocked, 5 samples (comparator_offset) | at most 21 mV | 6.43 | 7.48 | 5.88 | 5.48 | comparator_offset, schematic |
+| Worst DAC1 unit-current error of seven, 5 samples (dac1_mismatch) | at most 1.5 % | 0.71 | 0.61 | 0.90 | 0.86 | dac1_match, extracted |
+| Replica error, 5 samples (replica_mismatch) | at most 1.5 % | 1.18 | | | | rc_trim, extracted |
+
+These project rows were added with the repairs, and hold at every corner:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
+|---|---|---|---|---|---|---|
+| OA1's ugb (oa1_ugb_design) | at least 250 MHz at ss | | 319.5 | 535.7 | | int1_loop, extracted |
+| OA1 fold sinks over Vdsat (oa1_sink_margin) | at least 60 mV | 86.7 | 91.4 | 64.5 | 77.2 | int1_loop, extracted, bench replica |
+| OA1 NMOS cascodes over Vdsat (oa1_cascode_margin) | at least 60 mV | 122.3 | 84.0 | 296.0 | 183.7 | int1_loop, extracted, bench replica |
+| Comparator gain ahead of the latch (gain_before_latch) | at least 5 | 14.8 | 8.4 | 18.3 | 26.5 | comparator, schematic |
+| DAC1 halves and reference over Vdsat (dac1_saturation) | at least 50 mV | 104.9 | 61.5 | 128.6 | 148.3 | dac1_match, extracted |
+| DAC2 unit against 0.392 of DAC1's (dac2_ratio) | at most 2 % | 0.34 | 1.08 | 0.98 | 0.67 | dac1_match, extracted |
+| NTF peak out of band, fitted loop (ntf_peak) | at most 13 dB | 8.84 | 12.21 | 10.13 | 9.43 | loop_response, extracted |
+| The same, worst of 5 samples (ntf_peak_samples) | at most 13 dB | 9.47 | 12.49 | 10.28 | 9.96 | model |
+| Highest level within 3 dB of the -3 dBFS SNDR, worst of 5 samples (overload) | at least -1 dBFS | -0.75 | -1.00 | -1.00 | -1.00 | model |
 
 The sndr row is judged at ss_hot and ss_cold, and the harmonic row at every corner; the model
 bench runs at each corner with 5 samples, and the table gives the worst sample. The stretch row
-of 60 dB is missed at one sample, ss_hot sample 1 (59.95 dB), and met at the other 19. At that
-sample, removing one error source at a time gains 1.6 dB for the DAC1 element errors, 1.4 dB for
-the comparator offsets, 1.2 dB for the op-amps' finite gain, 1.1 dB for the loop shape, 0.8 dB
-for the thermal noise and 0.6 dB for the comparator noise. Each removal also changes the
-quantization pattern, so these gains scatter by about 1 dB and rank the sources only roughly.
+of 60 dB is met at all 20 samples, the lowest being 60.28 dB at ss_hot sample 4. The harmonic
+row holds with 0.28 dB to spare at that sample, short of the 2 dB aimed for, and the comparator
+offsets limit it (`doc/failures.md`).
 
 | Logic row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -104,53 +121,70 @@ quantization pattern, so these gains scatter by about 1 dB and rank the sources 
 | dwa_setup_slow, dwa_hold_slow | at least 0 | 0.402 ns, 0.299 ns | slow Liberty, 5 % derate |
 | dwa_setup_fast, dwa_hold_fast | at least 0 | 2.329 ns, 0.126 ns | fast Liberty, 5 % derate |
 
-The extracted ugb is the one that `signoff run signoff/integrator1.toml` judges, in the same
-rehearsal, where DRC found no error and LVS matched. Against the schematic with its old wire
-estimates (the last CI run before the core was drawn, recorded here at commit 344883c),
-extraction lowered ugb from 347 to 320 MHz at ss_hot and the first integrator's margin from 47.0
-to 46.8 deg at ff_cold.
+`signoff run signoff/integrator1.toml` ended SIGNOFF PASS at commit 7f9a307, in about two
+minutes: DRC found no error, LVS matched, and the ugb row read 319.5 and 535.7 MHz on the
+extracted block.
 
 The modulator bench also prints, at every corner, `dwa_errors` and `dout_errors` (0 in every run
 above, and the bench gives no figure otherwise), the peak single-ended swing of each integrator
-(0.19, 0.27, 0.25 and 0.20 V for OA1, 0.16, 0.33, 0.26 and 0.19 V for OA2, in the corner order of
-the table), the trim code that the replica gave (3 at tt, 0 at both ss corners, 6 at ff_cold),
-the highest RCOUT level (under 5 mV), the replica's supply current with RCEN low (17, 20, 3 and
-22 nA), and the model's own tone and loop fit. The fit's residual is 0.05 to 0.10 % of the
-largest sample at every corner. The noise bench splits the total by contributor; at tt and 85 C
-these are DAC1 43.4, OA1 34.0, Rin 30.2, second stage 14.9, lift 10.1 and bias 9.9 uVrms (noise,
-extracted, a `signoff sim` run at tt before the comparator's input grew, which loads the second
-integrator only).
+(0.22, 0.32, 0.27 and 0.21 V for OA1, 0.20, 0.39, 0.34 and 0.17 V for OA2, in the corner order
+of the table), the trim code that the replica gave (3 at tt, 0 at
+both ss corners, 6 at ff_cold), start-up split into the common mode's and a DAC1 unit current's
+(`startup_cm_ns`, `startup_dac_ns`), and the model's own tone and loop fit.
+
+The noise bench runs three DAC codes. At 85 C the balanced code gives 70.3, 74.9 and 65.8 uVrms
+and full scale (2k - 7 = 7) 76.2, 81.5 and 71.2 uVrms at tt, ss_hot and ff_cold; the judged
+signal code is in the table. Its contributors at tt and 85 C are DAC1 51.2, Rin 30.3, OA1 28.9,
+VBD's reference 23.0, second stage 16.7, lift 10.2 and the bench's IDAC and IBIAS resistors
+9.4 uVrms.
+
+The loop-response bench fits the model's loop to the transistor pulse response at each corner
+without mismatch. Its sampled response reads 1.71, 2.70, 3.83 at tt and 1.48, 2.59, 3.51 at
+ss_hot, against 2, 3, 4 for the design. The direct DAC2 step across Rz is 83 mV at the sampling
+edge at tt and 78 mV at ss_hot, of 96 and 93 mV by the end of the DAC window, while OA2's
+virtual ground has moved by 6.6 and 11.2 mV. The fitted loop with every other error source
+removed gives 62.2 to 64.4 dB (`loop_sqnr_db`).
 
 ### Whole modulator with mismatch
 
 `make mismatch-run` runs the 160-cycle modulator at tt with mismatch drawn, the first integrator
-extracted. signoff draws at least two samples, so both are recorded (one `make mismatch-run`,
-at commit 9b01101, with the first comparator and before the model; not rerun since):
+extracted. signoff draws at least two samples, so both are recorded (one `make mismatch-run` at
+commit 7f9a307):
 
-| Sample | Tone, dBFS | dwa_errors | OA1 swing, V | OA2 swing, V | Trim code |
-|---|---|---|---|---|---|
-| 1 | -3.296 | 0 | 0.267 | 0.298 | 2 |
-| 2 | -3.275 | 0 | 0.212 | 0.183 | 3 |
+| Sample | Tone, dBFS | dwa_errors | OA1 swing, V | OA2 swing, V | Trim code | startup_ns |
+|---|---|---|---|---|---|---|
+| 1 | -3.048 | 0 | 0.256 | 0.257 | 2 | 200 |
+| 2 | -2.987 | 0 | 0.240 | 0.216 | 3 | none: OA2's common mode stays near -18 mV |
+
+In sample 2 the second integrator's output common mode settles near 18 mV below VCM (16.6 to
+20.6 mV below it after cycle 40), so it never stays inside the bench's 20 mV window and
+`startup_ns` reads the end of the record. The op-amp's common mode moves about 10 mV for 6 % of
+its CMFB tail current, and mismatch moves it as much (`doc/failures.md`). The start-up row is
+judged without mismatch, where it holds.
 
 ### CPU time
 
 | Bench at tt | CPU | Run |
 |---|---|---|
-| int1_loop, int2_loop | about 15 s each | `signoff sim`, schematic |
-| noise (tt and 85 C) | 47 s for both | `signoff sim`, extracted |
-| comparator | about 190 s | `signoff sim` at a crossed corner |
-| comparator_offset, dac1_match | 6 to 7 s and 2 s a sample | `signoff sim` |
-| rc_trim | about 25 s a run, 11 to 13 s of it the replica search | `signoff sim`, extracted |
-| model | 146 to 171 s a sample at tt, 150 to 214 s at the other corners; the pulse response 104 to 113 s of it, the block simulations 49 to 83 s, the 8 model runs about 1 s | `signoff sim signoff/imprill.toml model`, at commit 64149a1 |
-| modulator, 160 cycles | 1553 s of transient at tt, 1531 to 1639 s at the other corners, then 112 to 155 s for the model's characterisation | the rehearsal above |
+| int1_loop, int2_loop | about 50 s each, two trim codes with four AC runs each | `signoff sim`, extracted |
+| noise (tt and 85 C) | about 60 s for both, three DAC codes | `signoff sim`, extracted |
+| comparator | about 190 s | `signoff sim` |
+| comparator_offset | about 45 s a sample | `signoff sim` |
+| dac1_match | about 2 s a sample | `signoff sim` |
+| rc_trim | about 25 s a run, 10 s of it the replica search | the rehearsal |
+| loop_response | 146 to 165 s, 111 to 119 s of it the pulse response | the rehearsal |
+| model | 159 to 222 s a sample; at tt sample 1 the pulse response 80 s and the block simulations 93 s | the rehearsal |
+| modulator, 160 cycles | 1443 s of transient at tt, 1342 to 1513 s at ss_hot and ss_cold, with the model's characterisation beside it | the rehearsal |
 | dwa_flow | about 3 minutes | `signoff sim` in a clean clone |
 | dwa_bench, dwa_reset | under 2 s each, and 12 s to build the bench | `signoff sim` |
 
-The 160-cycle run stays over its budget of 10 minutes a corner: 1531 to 1639 s of CPU in the
-rehearsal, with the first integrator extracted and the replica on the block. The step limit is
-200 ps, which saved 22 % on the schematic, and `doc/failures.md` lists the variants tried. The
-rehearsal's spec check took 39 minutes of wall time on 8 cores, the faults 13 minutes, and the
-whole `.ci/run` 54 minutes.
+The 160-cycle run stays over its budget of 10 minutes a corner, with the first integrator
+extracted and the replica on the block. The model's block simulations now run beside the
+transient, so they no longer add to the critical path, and the Rz fault runs the loop-response
+bench at four corners instead of the model at ten samples. The rehearsal's `.ci/run` took
+2388 s up to the end of `signoff/imprill.toml` (spec 2132 s, faults 211 s), and
+`signoff/integrator1.toml` takes about two minutes more, so a passing run takes about 42 minutes
+on 8 cores, against this round's aim of 45.
 
 ## Drawn first integrator
 

@@ -80,7 +80,9 @@ real-number model of the next section, run with the parameters that the model be
 the extracted transistors at the same corner and mismatch sample.
 
 Every figure below comes from one rehearsal of the project's CI (`signoff run` on
-`signoff/imprill.toml`) at commit ee18075, unless its row names another run. Model figures are
+`signoff/imprill.toml`) at commit ee18075, unless its row names another run. The modulator's
+rows come from `signoff sim` of its bench at the four corners at commit 7f9a307, after the
+co-simulation's clock delay was changed (README, Results). Model figures are
 the worst of 5 fixed-seed mismatch samples at each corner. Margins are the worse of trim codes 0
 and 7, the codes that bound the replica's choice, and noise the worse of the balanced DAC code
 and 2k - 7 = 5, the largest weight a -3 dBFS signal reaches in most cycles.
@@ -92,7 +94,12 @@ and 2k - 7 = 5, the largest weight a -3 dBFS signal reaches in most cycles.
 | Largest in-band harmonic | -3 dBFS, DWA on, DAC1 errors of the extracted array | -65.28 dBc (HD3) | at most -65 dBc | ss_hot (-67.30 tt, -68.20 ss_cold, -68.32 ff_cold) | model |
 | Overload | highest level with SNDR within 3 dB of its -3 dBFS value | -1.0 dBFS | at least -1 dBFS (project) | ss_hot, ss_cold, ff_cold (-0.75 tt) | model |
 | NTF peak out of band | loop fitted to the transistor pulse response | 12.21 dB | at most 13 dB (project) | ss_hot (8.84 to 10.13 elsewhere) | extracted, fitted |
-MODPERF
+| In-band tone | -3 dBFS, 1.25 MHz, 128 cycles | -3.04 dBFS | -3.5 to -2.5 dBFS | tt | extracted |
+| In-band tone | the same | -2.97, -2.88, -3.05 dBFS | -4 to -2 dBFS | ss_hot, ss_cold, ff_cold | extracted |
+| Model against transistors | in-band tone on the same 160-cycle stimulus | 0.010 to 0.058 dB | at most 0.5 dB | every corner | model and extracted |
+| Power | converting at -3 dBFS | 9.92 mW | at most 16 mW | tt | extracted |
+| Power | the same | 7.25, 7.18, 13.56 mW | | ss_hot, ss_cold, ff_cold | extracted |
+| Start-up | from the supply ramp until both integrators hold their common mode and a DAC1 unit current has settled within 0.1 % | 282 ns | at most 400 ns | ss_cold (163 to 238 ns elsewhere) | extracted |
 | Input-referred noise | 1 kHz to 2.5 MHz, 85 C, worse of two DAC codes | 78.3 uVrms | at most 80 uVrms | ss_hot (73.3 tt, 68.6 ff_cold) | extracted, estimate from .noise |
 | OA1 unity-gain bandwidth | in its integrator load, worse trim code | 319.5 MHz | at least 200 MHz | ss_hot (535.7 MHz ss_cold) | extracted |
 | Phase margin, first integrator | differential, common mode by double injection | 61.8 deg, 58.5 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
@@ -105,7 +112,7 @@ MODPERF
 | DAC2 unit against 0.392 of DAC1's | | 1.08 % | at most 2 % (project) | ss_hot | extracted |
 | DWA logic, THERM to SEL | slow Liberty, 5 % derate | setup slack 0.402 ns | at least 0 | 1.08 V, 125 C | stock OpenROAD flow |
 | DWA logic | routed | 0 violations, 323 cells | 0 | | stock OpenROAD flow |
-| Drawn first integrator | DRC, LVS | INT1DRC | | | KLayout deck of the kit, LVS |
+| Drawn first integrator | DRC, LVS | 0 errors, matched | | | KLayout deck of the kit, LVS, commit 7f9a307 |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient.

@@ -429,7 +429,8 @@ and THERM's reached the logic 0.25 ns apart at ff_cold, where the new comparator
 its SEL edges made ngspice reject steps around the second update, and SEL3's fall was lost, as
 in the earlier loss at ff_cold. CLK now reaches the logic 2 ns after its edge, when THERM still
 holds the old count at the logic's inputs, and THERM 3.2 ns after it moves, so the two updates
-stay at least 1.5 ns apart at every corner. MODNOTE
+stay at least 1.5 ns apart at every corner. With that change the bench ran at the four corners
+with dwa_errors 0 (`signoff sim signoff/imprill.toml modulator` at commit 7f9a307).
 
 ## OA1's cascodes at the hot crossings
 At the crossed corners (`make crossed`, int1_loop) the NMOS cascodes of OA1 keep only 12.5 mV
