@@ -260,7 +260,7 @@ yet.
        stages ahead of the latch raise its gain to 8.4 to 26.5.
      - ``comparator_offset`` prints ``offset_mv`` with the latch, 5 samples at every corner, and
        ``comparator`` prints ``gain_before_latch``, held at 5. The harmonic row holds with these
-       offsets, at -65.9 dBc at worst, short of the 2 dB aimed for (``doc/failures.md``).
+       offsets, at -65.3 dBc at worst, short of the 2 dB aimed for (``doc/failures.md``).
    * - R21
      - No transistor record puts a harmonic in band, and DAC switching is not modelled.
      - serious

@@ -202,10 +202,10 @@ AVDD. At 27 C on the operating supply:
 4. Set TRIM1 and TRIM2 to the code whose RC lies nearest 28.8 ns.
 5. Take RCEN low. RCOUT is a tone near 2.2 MHz and must never run while the modulator converts.
 
-The integrator RC then stays within 5.0 % of nominal from -40 to 85 C at every corner (rc_trim,
-limit 7 %), and the replica's estimate lies within 0.46 % of the integrator's own RC without
-mismatch and 0.67 % over 5 mismatch samples at tt (limit 1.5 %), in the CI rehearsal at commit
-4292120.
+The integrator RC then stays within 5.42 % of nominal from -40 to 85 C at every corner
+(rc_trim, limit 7 %), and the replica's estimate lies within 0.87 % of the integrator's own RC
+without mismatch and 1.18 % over 5 mismatch samples at tt (limit 1.5 %), in the CI rehearsal at
+commit ee18075.
 
 ## Data-weighted averaging
 
@@ -230,7 +230,7 @@ With DWA on, the remaining HD3 comes mostly from the comparator offsets, not fro
 The logic closes timing in the stock OpenROAD flow with sg13g2_stdcell: routed with no violation,
 setup slack 0.402 ns and hold slack 0.299 ns at the slow Liberty corner (1.08 V, 125 C), 2.329
 and 0.126 ns at the fast one (1.32 V, -40 C), with a 5 % derate (dwa_flow, CI rehearsal at
-commit 4292120). THERM to SEL takes
+commit ee18075, with THERM's hold checked from 0.26 ns after CLK). THERM to SEL takes
 3.30 ns at the slow corner against the 3.7 ns left of the half period after THERM's 2 ns and the
 retimer's 0.55 ns. The block has 323 cells.
 
@@ -298,15 +298,16 @@ for these reasons:
 - Stability margin. A third-order single-loop NTF must keep its out-of-band gain low to stay
   stable, which a 3-bit quantizer leaves little room for. The second-order loop with
   (1 - z^-1)^2 is free of overload up to 5 of 7 steps (-2.9 dBFS). The loops fitted to the
-  transistors, whose first sample lies 15 to 32 % below the design table's, still convert at
-  -3 dBFS with 60 to 64 dB of SNDR at every corner and sample of the model bench.
-- One op-amp fewer. Each integrator, with its op-amp, DAC and bias, takes about 1.8 mW at tt
-  (`make power` at commit 3771ac8, extracted), the largest shares of the power, and its op-amp a share of the noise budget. A
+  transistors, whose first sample lies 8 to 26 % below the design table's, still convert at
+  -3 dBFS with 60 to 65 dB of SNDR at every corner and sample of the model bench.
+- One op-amp fewer. Each integrator, with its op-amp, DAC and bias, takes about 2.5 mW at tt
+  (`make power` at commit 7f9a307, extracted), and its op-amp a share of the noise budget. A
   third integrator would add a third op-amp and DAC.
 - Op-amp bandwidth after extraction. The first op-amp's own unity-gain bandwidth in its
   integrator load must be at least 200 MHz at the slow corner for an 80 MHz clock, and that
-  requirement grows with the clock. The drawn and extracted first integrator reaches 320 MHz at
-  ss_hot (CI rehearsal at commit 4292120), where the schematic with wire estimates gave 347 MHz
+  requirement grows with the clock. The drawn and extracted first integrator reaches 319.5 MHz
+  at ss_hot at the worse trim code (CI rehearsal at commit ee18075); the earlier op-amp reached
+  320 MHz at code 3 (CI rehearsal at commit 4292120), where the schematic with wire estimates gave 347 MHz
   (the last CI run before the core was drawn, recorded in the README at commit 344883c). That
   supports 80 MHz with the half-period DAC delay and its compensation, but not the 160 MHz of
   the original, so the band is 2.5 MHz at OSR 16 rather than 10 MHz at OSR 8.
