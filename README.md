@@ -250,18 +250,16 @@ mismatch.
 Each block's shortest bench was run once outside CI at six crossings of the ranges: ff at 1.08 V
 and 85 C, ss at 1.32 V and -40 C, tt at 1.08 V and -40 C and at 1.32 V and 85 C, ss MOS with
 best-case rppd and cap_cmim (1.08 V, 85 C), and ff MOS with worst-case ones (1.32 V, -40 C).
-`make crossed` runs them and writes `doc/crossed_corners.md`. Every row that these benches carry
-is met there. The worst figures are a first-integrator phase margin of 51.0 deg (tt_cold_low), a
-CM margin of 51.2 deg (ss_passives_best), ugb 398 MHz (ss_passives_best), noise 68.9 uVrms at
-85 C (ss_cold_high), a comparator delay of 0.99 ns (ss_passives_best) and an RC error of 5.0 %
-(tt_cold_low at 85 C). The whole modulator converts at every crossing, with the tone between
--2.93 and -3.33 dBFS, dwa_errors 0 and start-up within 233 ns. Three failures met there were
-mended, each in `doc/failures.md`: a stiff RCEN node in the trim search, the trim bench's
-common-mode window under mismatch, and the replica's leakage with RCEN low at ff_hot_low, which
-made the modulator bench refuse its run until a footer switch was added (rerun there after the
-fix). The record predates the model and the comparator's 8u/1u input devices, and was not
-rerun after them, so it holds no model agreement and its comparator figures are those of the
-first comparator.
+`make crossed` runs them and writes `doc/crossed_corners.md` (rerun at commit 7f9a307, with the
+comparator, op-amp, DACs and model of this round). Every row that these benches carry is met
+there but one. OA1's NMOS cascodes keep only 12.5 mV over Vdsat at tt_hot_high and sit 47.9 mV
+below it at ff_hot_low, against the 60 mV project row (`doc/failures.md`). The op-amp's margins
+there are still 68.7 deg and 56.5 deg. The other worst figures are a first-integrator CM margin of
+51.3 deg and ugb of 396.6 MHz (ss_passives_best), a second-integrator margin of 50.4 deg
+(ff_hot_low), noise of 78.5 uVrms at 85 C (ff_passives_worst), a comparator delay of 0.84 ns and
+a gain of 6.9 ahead of the latch (ss_passives_best), and an RC error of 5.2 % (ss_cold_high at
+85 C). The whole modulator converts at every crossing, with the tone between -2.95 and
+-3.14 dBFS, dwa_errors 0, start-up within 273 ns and the model's tone within 0.06 dB.
 
 ## Real-number model
 
@@ -407,7 +405,7 @@ These targets run outside CI and write records:
 |---|---|---|
 | `make layout` | draws `build/gds/integrator1.gds` | seconds |
 | `make plot` | renders the layout to `doc/integrator1_layout.png` | seconds |
-| `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.md` | about an hour on 6 cores |
+| `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.md` | about 50 minutes on 6 cores |
 | `make mismatch-run` | the 160-cycle modulator at tt with two mismatch samples | about 40 minutes on 2 cores |
 | `make trim-demo` | the user's trim procedure on the transistor replica at tt (stops part way, see Trim) | about 50 CPU minutes for a whole run |
 | `make model`, `make dwa-bench` | build the model and the DWA bench with Verilator | 10 to 20 s each |

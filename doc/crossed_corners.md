@@ -19,29 +19,38 @@ crossing, as they do at the locked corners.
 
 ## int1_loop (first integrator and its op-amp)
 
+The run exited 1; its log was build/crossed/int1_loop.log. signoff gives a row no value where any corner of the run failed.
+
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| ugb | MHz | 420.8 | 547.8 | 512.2 | 406.1 | 397.5 | 576.3 |
-| int1_phase_margin | deg | 55.07 | 55.59 | 50.99 | 57.58 | 54.92 | 54.15 |
-| int1_cm_phase_margin | deg | 60.19 | 68.07 | 62.48 | 65.05 | 51.23 | 71.31 |
+| ugb | MHz | 434.9 | 660.2 | 589.8 | 412.9 | 396.6 | 763.2 |
+| int1_phase_margin | deg | 68.69 | 68.93 | 67.9 | 73.63 | 68.62 | 65.06 |
+| int1_cm_phase_margin | deg | 56.49 | 64.55 | 59.21 | 61.57 | 51.28 | 65.85 |
+| int1_phase_margin_design | deg | 68.69 | 68.93 | 67.9 | 73.63 | 68.62 | 65.06 |
+| int1_cm_phase_margin_design | deg | 56.49 | 64.55 | 59.21 | 61.57 | 51.28 | 65.85 |
+| oa1_ugb_design | MHz | 434.9 | 660.2 | 589.8 | 412.9 | 396.6 | 763.2 |
+| oa1_sink_margin | mV | 98.94 | 75.73 | 64.7 | 107.2 | 103.3 | 63.55 |
+| oa1_cascode_margin | mV | -47.85 | 297 | 239.7 | 12.49 | 67.83 | 197.6 |
 
-Status by row, from signoff's own table: First-integrator op-amp unity-gain bandwidth in its integrator load, extracted met; First-integrator differential loop phase margin met; First-integrator common-mode feedback loop phase margin met.
+Status by row, from signoff's own table: First-integrator op-amp unity-gain bandwidth in its integrator load, extracted met; First-integrator differential loop phase margin met; First-integrator common-mode feedback loop phase margin met; First-integrator differential loop phase margin, worse of trim codes 0 and 7, extracted met; First-integrator common-mode loop phase margin by double injection, worse of trim codes 0 and 7, extracted met; First-integrator op-amp unity-gain bandwidth in its load, worse of trim codes 0 and 7, extracted met; First-integrator op-amp fold sinks, Vds over Vdsat of the worse side, from a bench replica, extracted met; First-integrator op-amp NMOS cascodes, Vds over Vdsat of the worse side, from a bench replica, extracted missed.
 
 ## int2_loop (second integrator and its op-amp)
 
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| int2_phase_margin | deg | 54.8 | 64.34 | 58.55 | 58.36 | 54.14 | 63.68 |
-| int2_cm_phase_margin | deg | 73.64 | 78.73 | 74.46 | 77.04 | 65.57 | 80.83 |
+| int2_phase_margin | deg | 50.36 | 58.35 | 53.97 | 53.91 | 50.65 | 57.96 |
+| int2_cm_phase_margin | deg | 64.19 | 71.28 | 66.6 | 68.65 | 59.64 | 71.98 |
+| int2_phase_margin_design | deg | 50.36 | 58.35 | 53.97 | 53.91 | 50.65 | 57.96 |
+| int2_cm_phase_margin_design | deg | 64.19 | 71.28 | 66.6 | 68.65 | 59.64 | 71.98 |
 
-Status by row, from signoff's own table: Second-integrator differential loop phase margin met; Second-integrator common-mode feedback loop phase margin met.
+Status by row, from signoff's own table: Second-integrator differential loop phase margin met; Second-integrator common-mode feedback loop phase margin met; Second-integrator differential loop phase margin, worse of trim codes 0 and 7 met; Second-integrator common-mode loop phase margin by double injection, worse of trim codes 0 and 7 met.
 
 ## noise (first integrator, bias and DAC1 noise)
 
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| noise (temp=85) | uVrms | 63.21 | 69.47 | 66.74 | 65.76 | 63.58 | 69.39 |
-| noise_every_corner | uVrms | 63.21 | 60.66 | 56.88 | 65.76 | 63.58 | 61.08 |
+| noise (temp=85) | uVrms | 68.44 | 78.38 | 73.24 | 73.38 | 68.38 | 78.53 |
+| noise_every_corner | uVrms | 68.44 | 69.92 | 65.32 | 73.38 | 68.38 | 70.28 |
 
 Status by row, from signoff's own table: Input-referred noise over 2.5 MHz at 85 C, DAC at a fixed code, extracted (estimate from .noise) met; Input-referred noise at each corner's own temperature, estimate from .noise (information) met (stretch).
 
@@ -49,59 +58,57 @@ Status by row, from signoff's own table: Input-referred noise over 2.5 MHz at 85
 
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| comparator_delay | ns | 0.601 | 0.7972 | 0.8003 | 0.569 | 0.9888 | 0.4672 |
-| comparator_delay_every_corner | ns | 0.601 | 0.7972 | 0.8003 | 0.569 | 0.9888 | 0.4672 |
+| comparator_delay | ns | 0.5544 | 0.4846 | 0.6708 | 0.4502 | 0.8366 | 0.3791 |
+| comparator_delay_every_corner | ns | 0.5544 | 0.4846 | 0.6708 | 0.4502 | 0.8366 | 0.3791 |
+| gain_before_latch |  | 7.428 | 24.79 | 18.11 | 11.83 | 6.875 | 31.56 |
 
-Status by row, from signoff's own table: Comparator delay from clock edge to valid thermometer output, schematic met; Comparator delay at every corner, schematic (information) met (stretch).
+Status by row, from signoff's own table: Comparator delay from clock edge to valid thermometer output, schematic met; Comparator delay at every corner, schematic (information) met (stretch); Smallest small-signal gain from the quantizer input to a latch input, each comparator at its own threshold, latches in reset, schematic met.
 
 ## rc_trim (replica oscillator, capacitor arrays and trim)
 
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| rc_trim (temp=-40) | % | 3.447 | 1.883 | 2.049 | 1.96 | 3.419 | 1.861 |
-| rc_trim (temp=27) | % | 2.234 | 3.1 | 3.348 | 3.149 | 2.206 | 3.068 |
-| rc_trim (temp=85) | % | 0.4242 | 4.652 | 5.006 | 4.712 | 0.6377 | 4.69 |
-| replica_error (temp=-40) | % | 0.4328 | 0.3861 | 0.4806 | 0.3487 | 0.2543 | 0.3857 |
-| replica_error (temp=27) | % | 0.4328 | 0.3861 | 0.4806 | 0.3487 | 0.2543 | 0.3857 |
-| replica_error (temp=85) | % | 0.4328 | 0.3861 | 0.4806 | 0.3487 | 0.2543 | 0.3857 |
-| replica_mismatch (sample 1) | % | 0.3354 | 0.3611 | 0.4892 | 0.446 | 0.09301 | 0.3894 |
-| replica_mismatch (sample 2) | % | 0.462 | 0.4222 | 0.5462 | 0.3789 | 0.3192 | 0.418 |
-| replica_mismatch (sample 3) | % | 0.4075 | 0.3492 | 0.4689 | 0.3157 | 0.234 | 0.3646 |
-| replica_mismatch (sample 4) | % | 0.6859 | 0.6524 | 0.7593 | 0.5966 | 0.5382 | 0.6413 |
-| replica_mismatch (sample 5) | % | 0.2451 | 0.202 | 0.3351 | 0.138 | 0.09988 | 0.1856 |
+| rc_trim (temp=-40) | % | 2.974 | 2.344 | 2.441 | 2.339 | 2.907 | 2.29 |
+| rc_trim (temp=27) | % | 1.754 | 3.679 | 3.644 | 3.533 | 1.663 | 3.585 |
+| rc_trim (temp=85) | % | 0.3195 | 5.222 | 5.013 | 4.89 | 0.2766 | 5.149 |
+| replica_error (temp=-40) | % | 0.6076 | 0.8613 | 0.765 | 0.7191 | 0.449 | 0.8223 |
+| replica_error (temp=27) | % | 0.6076 | 0.8613 | 0.765 | 0.7191 | 0.449 | 0.8223 |
+| replica_error (temp=85) | % | 0.6076 | 0.8613 | 0.765 | 0.7191 | 0.449 | 0.8223 |
+| replica_mismatch (sample 1) | % | 0.6655 | 0.9843 | 0.9308 | 0.9896 | 0.4468 | 0.9711 |
+| replica_mismatch (sample 2) | % | 0.8141 | 1.08 | 1.005 | 0.9243 | 0.693 | 1.036 |
+| replica_mismatch (sample 3) | % | 0.7815 | 1.029 | 0.9424 | 0.8705 | 0.6326 | 1.005 |
+| replica_mismatch (sample 4) | % | 0.6298 | 0.8874 | 0.8057 | 0.7343 | 0.4988 | 0.8378 |
+| replica_mismatch (sample 5) | % | 1.066 | 1.266 | 1.229 | 1.12 | 0.9429 | 1.211 |
 
 Status by row, from signoff's own table: Integrator RC error over temperature, trim code chosen at 27 C for each process corner, schematic met; RC product from the replica oscillator at codes 0 and 7 against the first integrator's own RC, both at 27 C, first integrator extracted met; The same with mismatch drawn in the replica and the first integrator, first integrator extracted met.
 
 ## modulator (whole modulator, retimer, bias start-up and DWA co-simulation)
 
-The run exited 1; its log was build/crossed/modulator.log. signoff gives a row no value where any corner of the run failed.
-
-Rerun at ff_hot_low after the fix: exit 1, Power at typical, transistors met; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, typical met; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, every corner met; Time from the supply ramp until both integrators hold their output common mode, transistors met; Model in-band tone against the transistors on the same stimulus not measured.
-
 Figures as the bench printed them at each corner (the rows below need every corner):
 
 | Figure | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|
-| tone_dbfs | -3.17221 | -2.98734 | -3.05312 | -3.33128 | -2.93219 | -3.21898 |
-| power_mw | 4.94654 | 5.33471 | 4.24763 | 6.04057 | 4.43553 | 5.97646 |
-| startup_ns | 187.779 | 146.583 | 155.115 | 200.201 | 232.775 | 153.214 |
+| tone_dbfs | -3.07091 | -2.98541 | -2.9466 | -3.10694 | -2.94771 | -3.1378 |
+| power_mw | 9.51792 | 10.1967 | 8.30671 | 11.5264 | 8.43781 | 11.6094 |
+| startup_ns | 267.501 | 175 | 162.5 | 272.355 | 225 | 175 |
 | dwa_errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | dout_errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| int1_swing_v | 0.205034 | 0.215976 | 0.191315 | 0.219202 | 0.221992 | 0.243812 |
-| int2_swing_v | 0.184157 | 0.222339 | 0.163856 | 0.20652 | 0.201588 | 0.240562 |
+| int1_swing_v | 0.212492 | 0.235721 | 0.227328 | 0.239094 | 0.207475 | 0.230186 |
+| int2_swing_v | 0.203894 | 0.221396 | 0.208932 | 0.217101 | 0.188433 | 0.20771 |
 | trim1_code | 6 | 0 | 3 | 3 | 6 | 0 |
-| replica_idle_na | 229.779 | 4.24906 | 7.87652 | 688.84 | 191.121 | 28.7377 |
-| transient_cpu_s | 1702.86 | 2494.9 | 2113.19 | 1993.87 | 1965.41 | 2120.29 |
+| replica_idle_na | 229.779 | 4.22371 | 7.2989 | 68.6743 | 20.3686 | 21.9101 |
+| transient_cpu_s | 1580 | 1908.76 | 1801.91 | 1649.04 | 1764.16 | 1763.84 |
 
 | Row | Unit | ff_hot_low | ss_cold_high | tt_cold_low | tt_hot_high | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|
-| power | mW | 4.947 | no value | no value | no value | no value | no value |
-| function_tt | dBFS | -3.172 | no value | no value | no value | no value | no value |
-| function | dBFS | -3.172 | no value | no value | no value | no value | no value |
-| startup | ns | 187.8 | no value | no value | no value | no value | no value |
+| power | mW | 9.518 | 10.2 | 8.307 | 11.53 | 8.438 | 11.61 |
+| function_tt | dBFS | -3.071 | -2.985 | -2.947 | -3.107 | -2.948 | -3.138 |
+| function | dBFS | -3.071 | -2.985 | -2.947 | -3.107 | -2.948 | -3.138 |
+| startup | ns | 267.5 | 175 | 162.5 | 272.4 | 225 | 175 |
+| model_agreement | dB | 0.05816 | 0.03394 | 0.04655 | 0.05129 | 0.05504 | 0.04353 |
 
-Status by row, from signoff's own table: Power at typical, transistors not measured; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, typical not measured; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, every corner not measured; Time from the supply ramp until both integrators hold their output common mode, transistors not measured; Model in-band tone against the transistors on the same stimulus not measured.
+Status by row, from signoff's own table: Power at typical, transistors met; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, typical met; In-band tone of a -3 dBFS, 1.25 MHz input over 128 cycles, transistors, every corner met; Time from the supply ramp until both integrators hold their output common mode, transistors met; Model in-band tone against the transistors on the same stimulus met.
 
 ## Rows not met
 
-- modulator: Model in-band tone against the transistors on the same stimulus not measured
+- int1_loop: First-integrator op-amp NMOS cascodes, Vds over Vdsat of the worse side, from a bench replica, extracted missed

@@ -164,24 +164,25 @@ limit 0.5 dB).
 ## SNDR and spectrum
 
 The table gives the model's SNDR against input level, without mismatch, from `make records`
-(at commit 3771ac8; `doc/model_records.md` has every level). The band is 2.5 MHz, the record 16384
+(at commit 7f9a307; `doc/model_records.md` has every level). The band is 2.5 MHz, the record 16384
 points with a Hann window and the tone at 0.767 MHz.
 
 | Input | tt | ss_hot | ss_cold |
 |---|---|---|---|
-| -60 dBFS | 5.0 dB | 3.0 dB | 3.9 dB |
-| -42 dBFS | 24.1 dB | 21.0 dB | 23.1 dB |
-| -30 dBFS | 36.8 dB | 34.5 dB | 34.8 dB |
-| -21 dBFS | 45.1 dB | 44.2 dB | 44.9 dB |
-| -12 dBFS | 54.2 dB | 52.6 dB | 53.2 dB |
-| -6 dBFS | 59.6 dB | 58.5 dB | 59.9 dB |
-| -3 dBFS | 63.1 dB | 61.7 dB | 62.8 dB |
-| 0 dBFS | 51.5 dB | 43.6 dB | 37.7 dB |
+| -60 dBFS | 7.1 dB | 3.5 dB | 4.7 dB |
+| -42 dBFS | 25.5 dB | 21.1 dB | 24.1 dB |
+| -30 dBFS | 35.8 dB | 34.9 dB | 35.4 dB |
+| -21 dBFS | 45.9 dB | 43.8 dB | 44.6 dB |
+| -12 dBFS | 54.7 dB | 52.9 dB | 53.4 dB |
+| -6 dBFS | 61.1 dB | 59.4 dB | 59.2 dB |
+| -3 dBFS | 63.0 dB | 61.6 dB | 62.4 dB |
+| 0 dBFS | 42.6 dB | 42.9 dB | 37.8 dB |
 
-Peak SNDR is reached near -3 dBFS. At 0 dBFS the loop overloads: over a 4096-cycle stretch 31 to 40 % of
-the codes sit at 0 or 7 and SNDR falls to 38 to 44 dB. OA2's clipping keeps the loop bounded,
+Peak SNDR is reached near -3 dBFS, and the SNDR stays within 3 dB of it up to -0.75 to -1 dBFS
+(overload_dbfs, model bench). At 0 dBFS the loop overloads: over a 4096-cycle stretch 36 to 40 %
+of the codes sit at 0 or 7 and SNDR falls to 38 to 41 dB. OA2's clipping keeps the loop bounded,
 and once the input falls back to -6 dBFS no code at either end follows within the next 64 cycles
-after at most 6 cycles (`doc/model_records.md`).
+(`doc/model_records.md`).
 
 ![SNDR against input level](sndr_vs_level.png)
 
@@ -218,12 +219,12 @@ two thermometer codes (the complement on a wrap), with the pointer registered on
 and THERM held by the comparators' latches across it. No dither is added.
 
 The model shows what DWA buys on the extracted DAC1 array's own mismatch (two tt samples, worst
-unit error 0.54 and 0.45 %, `make records` at commit 3771ac8):
+unit error 0.49 and 0.71 %, `make records` at commit 7f9a307):
 
 | Sample | SNDR, DWA on | SNDR, DWA off | Worst harmonic, DWA on | Worst harmonic, DWA off |
 |---|---|---|---|---|
-| tt sample 1 | 63.1 dB | 60.3 dB | -70.5 dBc (HD3) | -62.7 dBc (HD2) |
-| tt sample 2 | 62.8 dB | 60.7 dB | -74.6 dBc (HD3) | -66.6 dBc (HD3) |
+| tt sample 1 | 64.8 dB | 59.8 dB | -80.2 dBc (HD3) | -62.1 dBc (HD2) |
+| tt sample 2 | 62.9 dB | 60.4 dB | -73.6 dBc (HD3) | -63.6 dBc (HD2) |
 
 With DWA on, the remaining HD3 comes mostly from the comparator offsets, not from DAC1.
 
