@@ -56,8 +56,12 @@ says that it is a deliberate test bug.
 
 ## Results
 
-The figures come from a rehearsal of `.ci/run` at commit ee18075, in a clean clone beside a copy
-of the shared documents, with an empty HOME, unless a row says otherwise. Its spec check took
+A second rehearsal of `.ci/run` at commit 39156fa, in a clean clone beside a copy of the shared
+documents with an empty HOME, exited 0 after 2538 s on 8 cores: `signoff/imprill.toml` ended
+SIGNOFF PASS with 39 of 39 spec items (2211 s) and 3 of 3 faults (222 s), and
+`signoff/integrator1.toml` ended SIGNOFF PASS. Its modulator figures are those of the table.
+The figures come from the first rehearsal of `.ci/run` at commit ee18075, the same way, unless a
+row says otherwise. Its spec check took
 2132 s and its faults 211 s of wall time on 8 cores, and it stopped after `signoff/imprill.toml`
 (2388 s in all) with SIGNOFF FAIL. The modulator bench at ff_cold refused its run because the
 co-simulated DWA logic had kept one SEL bit high for four cycles (`doc/failures.md`), so the three
@@ -181,10 +185,8 @@ judged without mismatch, where it holds.
 The 160-cycle run stays over its budget of 10 minutes a corner, with the first integrator
 extracted and the replica on the block. The model's block simulations now run beside the
 transient, so they no longer add to the critical path, and the Rz fault runs the loop-response
-bench at four corners instead of the model at ten samples. The rehearsal's `.ci/run` took
-2388 s up to the end of `signoff/imprill.toml` (spec 2132 s, faults 211 s), and
-`signoff/integrator1.toml` takes about two minutes more, so a passing run takes about 42 minutes
-on 8 cores, against this round's aim of 45.
+bench at four corners instead of the model at ten samples. The second rehearsal's `.ci/run`
+took 2538 s (42 minutes) on 8 cores, against this round's aim of 45.
 
 ## Drawn first integrator
 
