@@ -45,12 +45,13 @@ First review
      - The loop-gain crossover is beta times the op-amp's own UGB, so it reads 185 to 198 MHz for a
        220 MHz op-amp.
      - serious
-     - ``ugb_mhz`` is the crossover of the op-amp's own differential gain in its integrator load.
-       The op-amp budget rises to 370 MHz at tt and 270 MHz at ss.
+     - ``ugb_mhz`` estimates the crossover of the op-amp's own differential gain in its
+       integrator load. The estimate reads high above 100 MHz against the gain at the op-amp's
+       input gates. The op-amp budget rises to 370 MHz at tt and 270 MHz at ss.
      - ``int1_loop`` prints ``ugb_mhz`` and ``beta``. The loop gain T comes from an input drive and
        an output current injection in the same deck, with no source inside the op-amp, and
-       ``ugb_mhz`` is where T / beta crosses unity. Beta includes the op-amp's own input
-       capacitance.
+       ``ugb_mhz`` is where T / beta crosses unity, assuming a reciprocal network around the
+       op-amp. Beta includes the op-amp's own input capacitance.
    * - R5
      - The noise budget left out the DAC cells and the lift, which give 65 to 76 uVrms before the
        op-amp.
@@ -299,7 +300,8 @@ yet.
      - Miller capacitance alone would cut OA1's ugb by 11 to 25 %.
      - serious
      - The second pole was raised with output-stage current, and the Miller capacitance grew by
-       a third. OA1's ugb is 319 MHz at ss_hot and 535 MHz at ss_cold.
+       a third. OA1's ugb, by the two-drive estimate, is 319 MHz at ss_hot and 535 MHz at
+       ss_cold.
      - Project row ``oa1_ugb_design`` at 250 MHz at ss_hot and ss_cold.
    * - R27
      - CI time, with clocked comparator searches in every model run.

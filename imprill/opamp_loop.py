@@ -203,12 +203,13 @@ def extracted(subckts, cell):
 
 # LOOP ARITHMETIC
 def differential_gain(drive, inject):
-    """The op-amp's own gain and the feedback factor from the input drive and the output injection.
+    """The op-amp's own gain, estimated, and the feedback factor from the drive and the injection.
 
     Each argument holds complex x (virtual-ground difference), y (output difference), v0 and
     i0 (input pins) from one run; the injection is 0.5 A each side in antiphase. y/x of the
     drive also holds the feed-forward through the integrating network, which the two runs
-    separate because the passive network is reciprocal.
+    separate on the assumption that the network around the op-amp is reciprocal. Above 100 MHz
+    the gain read this way is higher than the gain measured at the op-amp's input gates.
     """
     x1, y1, v01, i01 = (np.asarray(drive[name], dtype=complex) for name in ("x", "y", "v0", "i0"))
     x, y, v0, i0 = (np.asarray(inject[name], dtype=complex) for name in ("x", "y", "v0", "i0"))

@@ -83,7 +83,7 @@ Margins are the worse of trim codes 0 and 7, and noise the worse of the balanced
 | Start-up from the supply ramp, common mode and a DAC1 unit current | at most 400 ns | 200 | 238 | 282 | 163 | modulator, extracted |
 | Peak SNDR at -3 dBFS, worst of 5 samples (sndr) | at least 55 dB at ss | 61.69 | 60.28 | 61.73 | 63.47 | model |
 | Largest in-band harmonic, DWA on, worst of 5 samples (harmonic) | at most -65 dBc | -67.30 | -65.28 | -68.20 | -68.32 | model, DAC1 errors from the extracted array |
-| OA1 unity-gain bandwidth in its integrator load (ugb) | at least 200 MHz at ss | 491.5 | 319.5 | 535.7 | 832.7 | int1_loop, extracted |
+| OA1 unity-gain bandwidth in its integrator load, two-drive estimate (ugb) | at least 200 MHz at ss | 491.5 | 319.5 | 535.7 | 832.7 | int1_loop, extracted |
 | First integrator phase margin | at least 45 deg (50 project) | 71.7 | 77.1 | 71.9 | 61.8 | int1_loop, extracted |
 | First integrator CM phase margin, double injection | at least 45 deg (50 project) | 60.9 | 58.5 | 60.0 | 61.0 | int1_loop, extracted |
 | Second integrator phase margin | at least 45 deg (50 project) | 54.0 | 56.7 | 57.5 | 51.2 | int2_loop, extracted |
@@ -101,7 +101,7 @@ These project rows were added with the repairs, and hold at every corner:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
-| OA1's ugb (oa1_ugb_design) | at least 250 MHz at ss | | 319.5 | 535.7 | | int1_loop, extracted |
+| OA1's ugb, two-drive estimate (oa1_ugb_design) | at least 250 MHz at ss | | 319.5 | 535.7 | | int1_loop, extracted |
 | OA1 fold sinks over Vdsat (oa1_sink_margin) | at least 60 mV | 86.7 | 91.4 | 64.5 | 77.2 | int1_loop, extracted, bench replica |
 | OA1 NMOS cascodes over Vdsat (oa1_cascode_margin) | at least 60 mV | 122.3 | 84.0 | 296.0 | 183.7 | int1_loop, extracted, bench replica |
 | Comparator gain ahead of the latch (gain_before_latch) | at least 5 | 14.8 | 8.4 | 18.3 | 26.5 | comparator, schematic |
@@ -117,6 +117,14 @@ of 60 dB is met at all 20 samples, the lowest being 60.28 dB at ss_hot sample 4.
 row holds with 0.28 dB to spare at that sample, short of the 2 dB aimed for, and the comparator
 offsets limit it (`doc/failures.md`).
 
+The ugb figures are a two-drive estimate. int1_loop drives the integrator's input, then injects
+0.5 A into each output in antiphase, and separates the op-amp's gain from the network's
+feed-forward on the assumption that the network around the op-amp is reciprocal. The estimate
+agrees with the gain at the op-amp's input gates near 10 MHz but reads high above 100 MHz. The
+gain measured at the gates in the same load therefore crosses unity lower than these figures,
+and the margin over the specification's 200 MHz and the project's 250 MHz is smaller than they
+show. No bench of the project measures the gain at the gates yet.
+
 | Logic row | Limit | Figure | Bench |
 |---|---|---|---|
 | dwa_bench | 0 failures | 0 over 4900 cycles | Verilator, around the model |
@@ -126,8 +134,8 @@ offsets limit it (`doc/failures.md`).
 | dwa_setup_fast, dwa_hold_fast | at least 0 | 2.329 ns, 0.126 ns | fast Liberty, 5 % derate |
 
 `signoff run signoff/integrator1.toml` ended SIGNOFF PASS at commit 7f9a307, in about two
-minutes: DRC found no error, LVS matched, and the ugb row read 319.5 and 535.7 MHz on the
-extracted block.
+minutes: DRC found no error, LVS matched, and the ugb row's two-drive estimate read 319.5 and
+535.7 MHz on the extracted block.
 
 The modulator bench also prints, at every corner, `dwa_errors` and `dout_errors` (0 in every run
 above, and the bench gives no figure otherwise), the peak single-ended swing of each integrator
@@ -257,10 +265,10 @@ comparator, op-amp, DACs and model of this round). Every row that these benches 
 there but one. OA1's NMOS cascodes keep only 12.5 mV over Vdsat at tt_hot_high and sit 47.9 mV
 below it at ff_hot_low, against the 60 mV project row (`doc/failures.md`). The op-amp's margins
 there are still 68.7 deg and 56.5 deg. The other worst figures are a first-integrator CM margin of
-51.3 deg and ugb of 396.6 MHz (ss_passives_best), a second-integrator margin of 50.4 deg
-(ff_hot_low), noise of 78.5 uVrms at 85 C (ff_passives_worst), a comparator delay of 0.84 ns and
-a gain of 6.9 ahead of the latch (ss_passives_best), and an RC error of 5.2 % (ss_cold_high at
-85 C). The whole modulator converts at every crossing, with the tone between -2.95 and
+51.3 deg and a two-drive ugb estimate of 396.6 MHz (ss_passives_best), a second-integrator
+margin of 50.4 deg (ff_hot_low), noise of 78.5 uVrms at 85 C (ff_passives_worst), a comparator
+delay of 0.84 ns and a gain of 6.9 ahead of the latch (ss_passives_best), and an RC error of
+5.2 % (ss_cold_high at 85 C). The whole modulator converts at every crossing, with the tone between -2.95 and
 -3.14 dBFS, dwa_errors 0, start-up within 273 ns and the model's tone within 0.06 dB.
 
 ## Real-number model
@@ -317,7 +325,7 @@ about 3 minutes on 2 cores.
 | Port | Constraint |
 |---|---|
 | clk | 12.5 ns |
-| therm[6:0], dwa_en | valid 2.0 ns after the rising edge at the latest, changing 0.4 ns after it at the earliest |
+| therm[6:0], dwa_en | valid 2.0 ns after the rising edge at the latest, changing 0.26 ns after it at the earliest |
 | sel[6:0] | valid 0.55 ns before the falling edge (retimer setup and duty error) |
 | dout[2:0] | 6.25 ns before the next rising edge, for the pad and the trace |
 | rst_n | not timed, because its release passes the two-stage synchroniser |

@@ -101,7 +101,7 @@ and 2k - 7 = 5, the largest weight a -3 dBFS signal reaches in most cycles.
 | Power | the same | 7.25, 7.18, 13.56 mW | | ss_hot, ss_cold, ff_cold | extracted |
 | Start-up | from the supply ramp until both integrators hold their common mode and a DAC1 unit current has settled within 0.1 % | 282 ns | at most 400 ns | ss_cold (163 to 238 ns elsewhere) | extracted |
 | Input-referred noise | 1 kHz to 2.5 MHz, 85 C, worse of two DAC codes | 78.3 uVrms | at most 80 uVrms | ss_hot (73.3 tt, 68.6 ff_cold) | extracted, estimate from .noise |
-| OA1 unity-gain bandwidth | in its integrator load, worse trim code | 319.5 MHz | at least 200 MHz | ss_hot (535.7 MHz ss_cold) | extracted |
+| OA1 unity-gain bandwidth | in its integrator load, worse trim code, two-drive estimate | 319.5 MHz | at least 200 MHz | ss_hot (535.7 MHz ss_cold) | extracted |
 | Phase margin, first integrator | differential, common mode by double injection | 61.8 deg, 58.5 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
 | Phase margin, second integrator | differential, common mode by double injection | 51.2 deg, 66.2 deg | at least 45 deg | worst corner (ff_cold, ss_hot) | extracted |
 | Comparator delay | clock edge to valid THERM, worst of seven | 0.86 ns | at most 2 ns | ss_hot (0.83 ns ss_cold) | schematic |
@@ -116,6 +116,13 @@ and 2k - 7 = 5, the largest weight a -3 dBFS signal reaches in most cycles.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient.
+
+The unity-gain bandwidth is a two-drive estimate. The bench drives the integrator's input, then
+injects current into both outputs in antiphase, and separates the op-amp's gain on the
+assumption that the network around it is reciprocal. Above 100 MHz this reads high, so the gain
+measured at the op-amp's input gates in the same load crosses unity lower than the table shows,
+and the margin over 200 MHz is smaller. No bench of the project measures the gain at the gates
+yet.
 
 ## Real-number model
 
@@ -306,8 +313,9 @@ for these reasons:
   third integrator would add a third op-amp and DAC.
 - Op-amp bandwidth after extraction. The first op-amp's own unity-gain bandwidth in its
   integrator load must be at least 200 MHz at the slow corner for an 80 MHz clock, and that
-  requirement grows with the clock. The drawn and extracted first integrator reaches 319.5 MHz
-  at ss_hot at the worse trim code (CI rehearsal at commit ee18075); the earlier op-amp reached
+  requirement grows with the clock. By the loop bench's two-drive estimate, which reads high
+  above 100 MHz (Performance), the drawn and extracted first integrator reaches 319.5 MHz at
+  ss_hot at the worse trim code (CI rehearsal at commit ee18075); the earlier op-amp reached
   320 MHz at code 3 (CI rehearsal at commit 4292120), where the schematic with wire estimates gave 347 MHz
   (the last CI run before the core was drawn, recorded in the README at commit 344883c). That
   supports 80 MHz with the half-period DAC delay and its compensation, but not the 160 MHz of
