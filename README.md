@@ -196,6 +196,17 @@ transient, so they no longer add to the critical path, and the Rz fault runs the
 bench at four corners instead of the model at ten samples. The second rehearsal's `.ci/run`
 took 2538 s (42 minutes) on 8 cores, against this round's aim of 45.
 
+A third rehearsal the same way, at commit 95d9b4f with the locked rows in their new order (the
+whole-modulator rows first), exited 0 after 3460 s (58 minutes) on 8 cores.
+`signoff/imprill.toml` ended SIGNOFF PASS with 39 of 39 spec items (2856 s) and 3 of 3 faults
+(416 s), and each row's figure at each corner was that of the results tables.
+`signoff/integrator1.toml` ended SIGNOFF PASS. The same decks ran slower than in the second
+rehearsal. The modulator's transients took 2087 to 2459 CPU s a corner, the model bench 265 to
+372 s a sample and loop_response 193 to 217 s a corner. Those three benches print their CPU
+time, and they add up to about 287 CPU minutes (modulator 172, model 102, loop_response 14).
+The other benches print none, so the whole run's CPU time is not known. CI's budget of 240 CPU
+minutes and 30 minutes on 8 cores is not met.
+
 ## Drawn first integrator
 
 The first integrator is drawn by `layout/integrator1.py`, a klayout.db script that places the
