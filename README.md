@@ -279,8 +279,9 @@ there are still 68.7 deg and 56.5 deg. The other worst figures are a first-integ
 51.3 deg and a two-drive ugb estimate of 396.6 MHz (ss_passives_best), a second-integrator
 margin of 50.4 deg (ff_hot_low), noise of 78.5 uVrms at 85 C (ff_passives_worst), a comparator
 delay of 0.84 ns and a gain of 6.9 ahead of the latch (ss_passives_best), and an RC error of
-5.2 % (ss_cold_high at 85 C). The whole modulator converts at every crossing, with the tone between -2.95 and
--3.14 dBFS, dwa_errors 0, start-up within 273 ns and the model's tone within 0.06 dB.
+5.2 % (ss_cold_high at 85 C). The whole modulator converts at every crossing, with the tone
+between -2.95 and -3.14 dBFS, dwa_errors 0, start-up within 273 ns and the model's tone within
+0.06 dB.
 
 ## Real-number model
 
